@@ -1,0 +1,49 @@
+# conversionchannel build, benches and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+BLOCKS := bias column ota integrator comparator levelshift
+
+.PHONY: all rtl gmid sizes check-sizes convert channel test signoff check clean
+
+all: rtl
+
+# sequencer for d_cosim
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# gm/ID tables and the sizes written from them
+gmid: $(BUILD)/gmid/tt_nmos.csv
+
+$(BUILD)/gmid/tt_nmos.csv: sizing/gmid.py conversionchannel/corners.py signoff/conversionchannel.limits.toml
+	$(PYTHON) sizing/gmid.py --out $(BUILD)/gmid
+
+sizes: gmid
+	for block in $(BLOCKS); do $(PYTHON) sizing/$$block.py || exit 1; done
+
+check-sizes: gmid
+	for block in $(BLOCKS); do $(PYTHON) sizing/$$block.py --check || exit 1; done
+
+# one conversion at half scale, printing its code
+convert: rtl
+	$(PYTHON) benches/channel.py --corner $(CORNER) --only half
+
+# the five conversions of the channel bench
+channel: rtl
+	$(PYTHON) benches/channel.py --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/conversionchannel.toml
+
+# the project's test command
+check: all check-sizes test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+"""Whole-channel bench: pixel level search, then five transistor conversions in parallel."""
+
+import argparse
+import concurrent.futures
+import os
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from conversionchannel import corners, measure, spice  # noqa: E402
+
+CELLS = ["bias", "column", "ota", "refsub", "integrator", "comparator", "levelshift"]
+VREFP, VREFN = 1.6, 0.4
+VTH = VREFP + 0.075
+RAMP_FIRST, RAMP_STEP = 0.0021, 0.001148
+FULL_SCALE = 1.0
+LSB = 1.2 / 4096
+
+# timing, in ns
+CLK20, CLK5 = 50.0, 200.0
+EDGE = 1.0
+CLOCK_DELAY = 10.0
+START_RISE, START_FALL = 400.0, 700.0
+RESET_FALL, RESET_RISE = 50.0, 350.0
+TICK0 = 460.0
+CYCLES = 108
+
+# conversions: name, reset level at the column, share of full scale
+CONVERSIONS = [
+    ("zero", VREFP - 0.2, 0.0),
+    ("quarter", VREFP - 0.2, 0.25),
+    ("half", VREFP - 0.2, 0.5),
+    ("three_quarter", VREFP - 0.2, 0.75),
+    ("half_top", VREFP, 0.5),
+]
+
+SEARCH_TOLERANCE = 0.02e-3
+SEARCH_STEPS = 12
+FLOATING_NODE_TOLERANCES = "abstol=1e-14 vntol=1e-7"
+RELTOL = 1e-3
+
+
+def set_reltol(value):
+    global RELTOL
+    RELTOL = value
+ROUNDS = 3
+
+
+def cycle_start(cycle):
+    """Time of the clk5 rising edge that begins conversion cycle CYCLE."""
+    return TICK0 - CLK20 + cycle * CLK5
+
+
+RESET_PROBE = cycle_start(17) + 95.0
+SIGNAL_PROBE = cycle_start(54) + 195.0
+TRANSFER_FALL, TRANSFER_RISE = cycle_start(34) + 100.0, cycle_start(35) + 100.0
+END = cycle_start(CYCLES) + 100.0
+
+
+def pulse_low(high, fall, rise):
+    return f"PWL(0 {high} {fall:g}n {high} {fall + EDGE:g}n 0 {rise:g}n 0 {rise + EDGE:g}n {high})"
+
+
+def ramp_wave():
+    """The shared ramp: parked at vth, then 128 levels, one a clk20 period, stepping on falling edges."""
+    tick73 = TICK0 + (73 * 4) * CLK20
+    points = [(0.0, VTH)]
+    level = VTH
+    for index in range(128):
+        when = tick73 + CLK20 / 2 + index * CLK20
+        new = VTH - RAMP_FIRST - RAMP_STEP * index
+        points += [(when, level), (when + EDGE, new)]
+        level = new
+    when = tick73 + CLK20 / 2 + 128 * CLK20
+    points += [(when, level), (when + EDGE, VTH)]
+    return "PWL(" + " ".join(f"{time:.3f}n {value:.6f}" for time, value in points) + ")"
+
+
+def sources(corner, rail, pd):
+    vdd, vddd = corner["vdd"], corner["vddd"]
+    return f"""
+* supplies of the channel; the pixel and the bench have their own
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vpix vpix 0 {vdd}
+
+* references through 20 ohm
+Vrefp vrefp_source 0 {VREFP}
+Rrefp vrefp_source vrefp 20
+Vrefn vrefn_source 0 {VREFN}
+Rrefn vrefn_source vrefn 20
+
+* pixel, row select and column line
+Vrail rail 0 {rail:.6f}
+Vpd pd_source 0 {pd:.6f}
+Rpd pd_source pd 10k
+Vrstb rstb_source 0 {pulse_low(vdd, RESET_FALL, RESET_RISE)}
+Rrstb rstb_source rstb 200
+Vtxb txb_source 0 {pulse_low(vdd, TRANSFER_FALL, TRANSFER_RISE)}
+Rtxb txb_source txb 200
+Vrsb rsb_source 0 0
+Rrsb rsb_source rsb 200
+Xpixel vpix 0 rail pd rstb txb fd pixel
+Ccolumn col 0 2p
+"""
+
+
+def logic_sources(corner):
+    vddd = corner["vddd"]
+    return f"""
+* clocks and logic inputs through 200 ohm with 1 ns edges
+Vclk5 clk5_source 0 PULSE(0 {vddd} {CLOCK_DELAY}n {EDGE}n {EDGE}n {CLK5 / 2 - EDGE:g}n {CLK5:g}n)
+Rclk5 clk5_source clk5 200
+Vclk20 clk20_source 0 PULSE(0 {vddd} {CLOCK_DELAY}n {EDGE}n {EDGE}n {CLK20 / 2 - EDGE:g}n {CLK20:g}n)
+Rclk20 clk20_source clk20 200
+Vrstn rstn_source 0 PWL(0 0 100n 0 101n {vddd})
+Rrstn rstn_source rst_n 200
+Vstart start_source 0 PWL(0 0 {START_RISE:g}n 0 {START_RISE + EDGE:g}n {vddd} {START_FALL:g}n {vddd} {START_FALL + EDGE:g}n 0)
+Rstart start_source start 200
+
+* shared ramp through 1 kohm into its line
+Vramp ramp_source 0 {ramp_wave()}
+Rramp ramp_source ramp 1k
+Cramp ramp 0 1p
+"""
+
+
+def header_lines(corner_name, cells=CELLS):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return f".include {header}\n.include {netlist}\n"
+    text = corners.header(corner_name)
+    return text + "\n".join(f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells) + "\n"
+
+
+def stdcells():
+    return corners.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def search_deck(corner, corner_name, rail, pd):
+    return f"""pixel and column level search
+{header_lines(corner_name, ['bias', 'column'])}
+.include {ROOT / 'benches' / 'pixel.spice'}
+* fd is a floating 1.6 fF node, so the current and charge tolerances must be far below a pA.
+.option method=gear reltol=1e-5 {FLOATING_NODE_TOLERANCES} chgtol=1e-16
+{sources(corner, rail, pd)}
+Xbias vdda 0 vbn vbnc vbp vbpc bias
+Xcolumn vdda 0 fd rsb col vbn vbnc column
+.control
+save col
+tran 1n {SIGNAL_PROBE + 10:g}n 0 2n
+meas tran col_reset find v(col) at={RESET_PROBE:g}n
+meas tran col_signal find v(col) at={SIGNAL_PROBE:g}n
+.endc
+.end
+"""
+
+
+class Search:
+    """Rail and transfer levels that put the settled column on its targets."""
+
+    def __init__(self, corner, corner_name, folder):
+        self.corner, self.corner_name, self.folder = corner, corner_name, Path(folder)
+        self.runs = 0
+
+    def levels(self, rail, pd):
+        self.runs += 1
+        text, _ = spice.run(search_deck(self.corner, self.corner_name, rail, pd), self.folder, f"search{self.runs}")
+        found = spice.values(text)
+        if "col_reset" not in found or "col_signal" not in found:
+            raise spice.SimulationError(f"the search run {self.runs} printed no column level")
+        return found["col_reset"], found["col_signal"]
+
+    def find(self, reset, difference):
+        """The fd leakage through the transfer gate depends on pd, so rail and pd are searched in turn."""
+        rail, pd = reset + 1.25, self.corner["vdd"]
+        for _ in range(ROUNDS):
+            rail, _ = measure.secant(lambda value: self.levels(value, pd)[0], reset, rail, rail + 0.02,
+                                     SEARCH_TOLERANCE, SEARCH_STEPS)
+            guess = pd if pd < self.corner["vdd"] else rail - difference * 1.15
+
+            def spread(value):
+                col_reset, col_signal = self.levels(rail, value)
+                return col_reset - col_signal
+
+            pd, _ = measure.secant(spread, difference, guess, guess - 0.02, SEARCH_TOLERANCE, SEARCH_STEPS)
+            col_reset, col_signal = self.levels(rail, pd)
+            if abs(col_reset - reset) <= SEARCH_TOLERANCE and abs(col_reset - col_signal - difference) <= SEARCH_TOLERANCE:
+                return rail, pd, col_reset, col_signal
+        raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
+
+
+def conversion_deck(corner, corner_name, rail, pd):
+    vddd = corner["vddd"]
+    bits = " ".join(f"q{index}" for index in range(27))
+    analog = " ".join(f"a{index}" for index in range(7, 27))
+    loads = "\n".join(f"Rload{index} a{index} 0 1meg" for index in range(7, 27))
+    reads = "\n".join(f"meas tran bit{index} find v(a{index}) at={END - 5:g}n" for index in range(7, 27))
+    start, stop = TICK0 - CLK20, cycle_start(CYCLES)
+    return f"""one conversion of the channel
+{header_lines(corner_name)}
+.include {stdcells()}
+.include {ROOT / 'circuits' / 'channel.spice'}
+.include {ROOT / 'benches' / 'pixel.spice'}
+* The switched capacitors leave floating nodes, and the operating point needs a path to ground.
+* XSPICE devices cut trtol to 1 unless xtrtol is given, which tripled the time points.
+.option method=gear reltol={RELTOL} {FLOATING_NODE_TOLERANCES} rshunt=1e12 xtrtol=7 klu
+{sources(corner, rail, pd)}
+{logic_sources(corner)}
+Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
++ intreset csen swap cren pedestal subtract stage2 decision channel
+
+* sequencer RTL
+abridge [clk20 rst_n clk5 start decision] [d_clk20 d_rst_n d_clk5 d_start d_decision] to_logic
+.model to_logic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
+asequencer [d_clk20 d_rst_n d_clk5 d_start d_decision] [{bits}] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
+acontrols [q0 q1 q2 q3 q4 q5 q6] [intreset_out csen_out swap_out cren_out pedestal_out subtract_out stage2_out] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
+Rintreset intreset_out intreset 200
+Rcsen csen_out csen 200
+Rswap swap_out swap 200
+Rcren cren_out cren 200
+Rpedestal pedestal_out pedestal 200
+Rsubtract subtract_out subtract 200
+Rstage2 stage2_out stage2 200
+aresults [{' '.join(f'q{index}' for index in range(7, 27))}] [{analog}] to_analog
+{loads}
+
+.control
+save clk5 decision col xchannel.vint ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
+tran 1n {END:g}n
+meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
+meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
+{reads}
+wrdata waves.txt v(clk5) v(decision) v(col) v(xchannel.vint)
+.endc
+.end
+"""
+
+
+def read_waves(path):
+    columns = [[] for _ in range(5)]
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if len(words) != 8:
+            continue
+        values = [float(word) for word in words]
+        columns[0].append(values[0])
+        for index in range(4):
+            columns[index + 1].append(values[2 * index + 1])
+    if not columns[0]:
+        raise spice.SimulationError(f"{path} holds no waveform")
+    return columns
+
+
+def level_at(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            share = (when - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise ValueError(f"the waveform ends before {when} s")
+
+
+def convert(corner, corner_name, folder, rail, pd, vvp):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "sequencer.vvp"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(vvp)
+    text, seconds = spice.run(conversion_deck(corner, corner_name, rail, pd), folder, "conversion")
+    found = spice.values(text)
+    vddd = corner["vddd"]
+    try:
+        bits = [found[f"bit{index}"] for index in range(7, 27)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"{folder}: no level printed for {missing}")
+    busy, done = bits[0], bits[1]
+    if measure.bits_to_int([done], vddd) != 1 or measure.bits_to_int([busy], vddd) != 0:
+        raise spice.SimulationError(f"{folder}: the conversion did not finish (busy {busy:.2f} V, done {done:.2f} V)")
+    code = measure.bits_to_int(bits[2:14], vddd)
+    coarse = measure.bits_to_int(bits[14:20], vddd)
+    power = -(corner["vdd"] * found["idda"] + vddd * found["iddd"]) * 1e3
+
+    times, clock, decision, column, vint = read_waves(folder / "waves.txt")
+    first, last = cycle_start(2) * 1e-9, cycle_start(73) * 1e-9
+    edges = [time for time in measure.crossings(times, clock, vddd / 2, rising=True) if first - 5e-9 <= time <= last]
+    changes = measure.crossings(times, decision, vddd / 2)
+    margin, delay = measure.capture_margin(edges, changes, 50e-9, 100e-9)
+    return {
+        "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
+        "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
+        "col_reset": level_at(times, column, RESET_PROBE * 1e-9),
+        "col_signal": level_at(times, column, SIGNAL_PROBE * 1e-9),
+        "vint_low": min(vint), "vint_high": max(value for time, value in zip(times, vint) if time >= first),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--only", action="append", help="run these conversions alone (names: "
+                        + ", ".join(name for name, _, _ in CONVERSIONS) + ")")
+    parser.add_argument("--jobs", type=int, default=len(CONVERSIONS))
+    parser.add_argument("--reltol", type=float, default=1e-3, help="of the conversions, for accuracy checks")
+    parser.add_argument("--vvp", default=str(ROOT / "build" / "rtl" / "sequencer.vvp"))
+    args = parser.parse_args()
+    set_reltol(args.reltol)
+
+    corner = corners.corner(args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = Path(args.vvp).resolve()
+    if not vvp.exists():
+        sys.exit(f"{vvp} is missing: run 'make' first")
+    chosen = [entry for entry in CONVERSIONS if not args.only or entry[0] in args.only]
+    if not chosen:
+        sys.exit(f"no conversion is named {args.only}")
+
+    # pixel levels
+    def search(entry):
+        name, reset, share = entry
+        return name, Search(corner, args.corner, folder / "search" / name).find(reset, share * FULL_SCALE)
+
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        levels = dict(pool.map(search, chosen))
+    for name, reset, share in chosen:
+        rail, pd, col_reset, col_signal = levels[name]
+        print(f"# {name}: rail {rail:.5f} V, pd {pd:.5f} V, column {col_reset:.6f} V then {col_signal:.6f} V, "
+              f"reset off by {(col_reset - reset) * 1e3:+.4f} mV, difference off by "
+              f"{((col_reset - col_signal) - share * FULL_SCALE) * 1e3:+.4f} mV")
+
+    # conversions
+    def run(entry):
+        name = entry[0]
+        rail, pd = levels[name][:2]
+        return name, convert(corner, args.corner, folder / name, rail, pd, vvp)
+
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = dict(pool.map(run, chosen))
+
+    for name, reset, share in chosen:
+        result = results[name]
+        print(f"# {name}: code {result['code']} (D {result['coarse']}, F {result['fine']}), column "
+              f"{result['col_reset']:.4f} V then {result['col_signal']:.4f} V, vint {result['vint_low']:.3f} V to "
+              f"{result['vint_high']:.3f} V, decision {result['delay_ns']:.1f} ns after clk5, "
+              f"{result['cpu_s']:.0f} CPU s")
+    for name in results:
+        print(f"code_{name} = {results[name]['code']}")
+        print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")
+    print(f"capture_margin_ns = {min(result['margin_ns'] for result in results.values()):.2f}")
+    if "half" in results:
+        print(f"power_mw = {results['half']['power_mw']:.4f}")
+    if "zero" in results and "half" in results:
+        print(f"half_scale_lsb = {results['half']['code'] - results['zero']['code']}")
+    if "half" in results and "half_top" in results:
+        print(f"shift_error_lsb = {abs(results['half_top']['code'] - results['half']['code'])}")
+    if all(name in results for name in ("zero", "quarter", "half", "three_quarter")):
+        codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
+        print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement, sizing and bench support for the conversionchannel column ADC."""

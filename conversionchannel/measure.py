@@ -1,0 +1,90 @@
+"""Measurements of the channel bench: codes, linearity, level search and capture margin."""
+
+import math
+
+FULL_CODE = 4095
+FINE_STEPS = 128
+
+
+def code_sum(coarse, fine):
+    """128 D + F, saturated at 0 and 4095."""
+    for name, value, top in (("D", coarse, 63), ("F", fine, FINE_STEPS)):
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= top:
+            raise ValueError(f"{name} = {value!r} lies outside 0 to {top}")
+    return max(0, min(FULL_CODE, FINE_STEPS * coarse + fine))
+
+
+def bits_to_int(levels, supply):
+    """An unsigned number from logic levels given least significant first.
+
+    A level between 30 % and 70 % of the supply is neither 0 nor 1, and fails."""
+    if not levels:
+        raise ValueError("no bits")
+    if not supply > 0:
+        raise ValueError(f"supply {supply!r} is not positive")
+    value = 0
+    for index, level in enumerate(levels):
+        if level is None or not math.isfinite(level):
+            raise ValueError(f"bit {index} has no level")
+        share = level / supply
+        if 0.3 < share < 0.7 or share < -0.2 or share > 1.2:
+            raise ValueError(f"bit {index} sits at {level:.3f} V, not a logic level of {supply} V")
+        value |= (share >= 0.5) << index
+    return value
+
+
+def inner_error(codes):
+    """Largest distance of the quarter and half-scale codes from the line through zero and three-quarter scale.
+
+    codes: {0.0: code, 0.25: code, 0.5: code, 0.75: code}, keyed by the share of full scale."""
+    needed = (0.0, 0.25, 0.5, 0.75)
+    missing = [share for share in needed if share not in codes]
+    if missing:
+        raise ValueError(f"codes missing at {missing}")
+    low, high = codes[0.0], codes[0.75]
+    worst = 0.0
+    for share in (0.25, 0.5):
+        line = low + (high - low) * share / 0.75
+        distance = codes[share] - line
+        if abs(distance) > abs(worst):
+            worst = distance
+    return abs(worst), worst
+
+
+def secant(function, target, first, second, tolerance, steps):
+    """x where function(x) = target within tolerance, by at most STEPS evaluations after the first two."""
+    x0, x1 = first, second
+    y0, y1 = function(x0) - target, function(x1) - target
+    for _ in range(steps):
+        if abs(y1) <= tolerance:
+            return x1, y1
+        if y1 == y0:
+            raise RuntimeError(f"the search stalled at {x1:.6f}: two points gave the same level")
+        x0, x1 = x1, x1 - y1 * (x1 - x0) / (y1 - y0)
+        y0, y1 = y1, function(x1) - target
+    if abs(y1) <= tolerance:
+        return x1, y1
+    raise RuntimeError(f"the search missed by {y1 * 1e3:.4f} mV after {steps} steps")
+
+
+def crossings(times, values, level, rising=None):
+    """Times where VALUES crosses LEVEL, interpolated; rising True or False keeps one direction."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after and rising is not False or before >= 0 > after and rising is not True:
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def capture_margin(clock_edges, decision_changes, deadline, window):
+    """Least slack of the decision against DEADLINE after each clock edge, and the largest delay.
+
+    Each change of the decision within WINDOW after an edge is timed from that edge."""
+    delays = []
+    for edge in clock_edges:
+        delays += [change - edge for change in decision_changes if 0 <= change - edge < window]
+    if not delays:
+        raise ValueError("the decision never changed after a strobe")
+    return deadline - max(delays), max(delays)

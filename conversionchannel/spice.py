@@ -1,0 +1,53 @@
+"""Running ngspice in batch mode, one thread a run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .corners import pdk_root
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(folder):
+    """ngspice reads .spiceinit from its working folder: one thread, the kit's compact models."""
+    osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="run"):
+    """Write NAME.sp in FOLDER, simulate it, and return (log text, CPU seconds of that run)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    check(text, code, log)
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def check(text, code, log):
+    if code != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+        raise SimulationError(f"ngspice failed (exit {code}); see {log}")
+
+
+def values(text):
+    """The 'name = number' lines that ngspice printed, as {name: float}."""
+    found = {}
+    for name, number in re.findall(rf"(?m)^\s*([\w.\[\]()@:]+)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(number)
+    return found

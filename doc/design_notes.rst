@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, with its cause and the fix. Figures come from the
+schematic unless an entry says otherwise.
+
+Bias
+----
+
+Unit current 7.1 uA instead of 10 uA at tt
+   The beta multiplier's wide device sits 0.11 V above ground, which raises its threshold by 27 mV, and the
+   gm/ID tables are taken at zero source-bulk voltage. ``sizing/bias.py`` now adds that body shift, which cut
+   the core resistor from 27.3 to 21.9 kohm and gave 9.98 uA. The cascode margin, 0.074 V at the low current,
+   came back to 0.154 V with it.
+
+Start-up pull-up drew 1.1 uA
+   The always-on pull-up of the start-up circuit was 0.5/40 um. At 0.4/100 um it draws 0.35 to 0.58 uA and
+   the generator still starts from 1 us and 1 ms supply ramps.
+
+Column
+------
+
+Four unit currents gave 29.4 uA at ss_cold
+   The constant-gm bias falls to 0.736 of its typical current at ss_cold. The column load now takes five
+   units, 50 uA at tt and 36.6 uA at ss_cold, for 165 uW at typical instead of the 132 uW budgeted.
+
+Load cascode in triode at a 0.4 V column
+   The load's current source keeps 80 to 110 mV above its saturation voltage, but its cascode is in triode
+   at every corner when the column is at 0.4 V, the bottom of the window. The current changes by 0.3 to
+   1.2 % between 1.6 V and 0.4 V and the follower's gain falls from 0.86 to 0.82 at ff_hot. The channel
+   bench stops at three-quarter scale (0.65 V), where this does not bind. A lower vbnc would fix it at the
+   cost of the cascode margin of the other blocks, and is left open.
+
+Bench pixel could not give the zero-scale signal level
+   An NMOS transfer gate driven from vdda stops passing near 2.4 V, below the fd that a 1.4 V column needs.
+   The bench pixel now transfers through a PMOS gate (active low), which passes every level of the reset
+   window.
+
+Comparator
+----------
+
+Wrong decisions with a memory of the previous one
+   The first version had one preamplifier stage with a differential MIM and its SR hold directly on the latch
+   outputs. A 0.05 mV input repeated the previous decision, and the strobe kicked the preamplifier outputs by
+   about 190 mV common mode, which reached inp and inn through Cgd as 0.37 mV of difference because their
+   source impedances differ. A second diode-loaded stage with grounded MIMs and equal inverters between the
+   latch and a NOR SR hold fixed both. The two changes were made together, so we can't say which cured which.
+
+Wrong decisions at sf_cold
+   Trapezoidal integration gave wrong decisions and "timestep too small" at a strobe edge. Gear integration
+   with reltol = 1e-4 decides correctly, and every bench and the channel decks use it.
+
+Interface
+---------
+
+Non-overlap of 3.5 ns at tt
+   The gap's timing capacitor was 30 fF. The sizing script now works it out for 5 ns at tt (45 fF). The least
+   gap is 3.8 ns, at sf_cold.
+
+Reference switch rrefn with pedestal and subtract both high
+   Written literally, the switch equations close rrefn and rrefp together in that state and short vrefp to
+   vrefn. The gate is an AOI22 that leaves rrefn open there. The sequencer never sets both.
+
+Sequencer in ngspice
+--------------------
+
+d_cosim hung at the first accepted start
+   The Icarus shim of d_cosim spins forever once the module has more than 32 output bits. The wrapper now
+   gives 27 outputs and leaves the fine count inside; the bench takes F as the code less 128 D.
+
+d_cosim bit order
+   With a descending range the first node of the instance is the vector's most significant bit. The wrapper
+   declares ascending ranges so node i is bit i, and buses leave least significant bit first.
+
+Benches
+-------
+
+No diode models at sf
+   The kit's diode corners exist only for tt, ss and ff. The project's own decks take typical diodes at the
+   skewed corners, as the sign-off header does.
+
+Level search stalled 0.03 mV from target
+   ngspice printed six significant digits, coarser than the 0.02 mV tolerance. The run folders set
+   ``numdgt`` to 10.

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had not written it and had only the
+specification and the plan. They worked concrete cases by hand and with small scripts of the plan's charge
+equations; nothing was simulated at that stage. A second reading of the fixed plan added cases R1 to R4. The
+table keeps each failing case, how bad it was, what the design now does, and the run or test that covers it.
+"Pending" means the covering part is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. The stage-one strobe crossed the logic domain and the latch before its register edge, so the
+       decision arrived a cycle late (half scale 22 LSB off the line, codes falling by up to 82 LSB).
+     - high
+     - The comparator is strobed by p1 in the 3.3 V domain and its decision is registered 50 ns into the
+       cycle. Stage two strobes on clk20 and registers one cycle later, a latency the sequencer removes.
+     - ``channel`` bench: ``capture_margin_ns`` and the decision delay of every conversion at every corner.
+       The logic bench with the comparator's longest delay is pending.
+   * - 2. F has 129 values and D reaches 32, so bit fields placed side by side wrapped (a 1.0 V difference
+       with the reset at vrefp read 27).
+     - high
+     - F counts 0 to 128 in eight bits, D has six bits, and the code is the sum 128 D + F saturated at 0
+       and 4095.
+     - ``tests/test_measure.py`` (F = 127 and 128, D = 31 to 33, saturation). The logic bench and the model's
+       monotonic row are pending.
+   * - 3. The OTA offset is integrated about 17 times (15 LSB per mV), which clipped the dark code for
+       offsets below -4.4 mV.
+     - high
+     - A pedestal cycle adds one reference charge after the integrator reset, so zero reads about 192 and
+       offsets from -13 mV to +30 mV stay on scale.
+     - ``channel`` bench: the zero-scale code at every corner. The model's mismatch rows and headroom print
+       are pending.
+   * - 4. Settling missed 80 ns at ss_cold, because the budget was worked at typical only.
+     - high
+     - Currents are sized at ss_cold with wcs passives (200 uS and 40 uA of slew there) and the bias uses
+       rppd.
+     - ``settle`` bench (``settle_ns``) and ``ota`` bench (``pm_deg``) at every corner.
+   * - 5. The ramp's first level sat one step below vth, so a small shift of the residue lost the top fine
+       code in every segment.
+     - high
+     - The 128 levels run from vth - 2.1 mV to vth - 147.9 mV, centred in the residue window.
+     - ``tests/test_channel_bench.py`` (the ramp's levels and edges). The model's dnl and missing_codes rows
+       are pending.
+   * - 6. The bench pixel could not reach the top of the reset window, and its feedthrough put the column
+       60 mV off target.
+     - medium
+     - The pixel resets through a PMOS from a rail and transfers through a PMOS gate, and the channel bench
+       searches the rail and transfer levels with short transients.
+     - ``channel`` bench: the column levels it reached, printed beside every conversion.
+   * - 7. The CPU budget counted too few devices and runs, so the channel bench risked its time-out.
+     - medium
+     - The sequencer runs as RTL through d_cosim, the channel bench allows 90 minutes and runs its
+       conversions as parallel single-thread processes, and the planted fault aims at a short bench.
+     - ``channel`` bench: CPU seconds of every conversion; CI's own wall time.
+   * - 8. The noise budget left out the OTA's noise in hold, Ci's reset kT/C, cap_bcs and the
+       folded-cascode noise factor.
+     - medium
+     - The budget is taken at ff_hot with those terms (91 uV). The stretch row is not claimed.
+     - The model's noise row, pending.
+   * - 9. Controls could change only while the phase clocks were gated, which made Cs take a 33rd signal
+       sample before the final decision.
+     - medium
+     - The phase clocks run through the conversion and each capacitor has its own enable, set 50 ns into
+       its p1.
+     - ``channel`` bench: ``inner_error_lsb``. The logic bench's cycle-by-cycle check is pending.
+   * - 10. The column and the OTA settle in series in the signal phase, and no bench saw the chain.
+     - medium
+     - The follower has 350 uS and 30 uA at ss_cold and the chain settles within 0.05 % in p2.
+     - ``settle`` bench: ``column_ns`` at every corner; ``channel`` bench: ``shift_error_lsb``.
+   * - R1. With the reset at 1.4 V, full scale and +10 mV of OTA offset, each signal cycle adds more than
+       one reference charge can remove, and a single final subtraction left the residue 47 mV above vth.
+     - high
+     - The final decision runs for three cycles, so up to three subtractions bring the residue back into
+       its window. The OTA bench prints the gain up to 2.1 V beside the row.
+     - ``ota`` bench: ``gain_2v1_db``. The model sweep to full scale with the reset at both ends of its
+       window is pending.
+   * - R2. A level search within 1 mV could hide or fake 3.4 LSB of common-shift error.
+     - medium
+     - The search brings the reset level and the reset-to-signal difference within 0.02 mV of target on the
+       settled pixel and column.
+     - ``channel`` bench: the residual of every search is printed; ``tests/test_measure.py`` (the search).
+   * - R3. A start taken in any clk20 cycle left the ramp and the transfer pulse ambiguous by up to three
+       clk20 cycles.
+     - medium
+     - start is accepted only on the clk20 rising edge 50 ns into a clk5 cycle. The ramp and the transfer
+       pulse are timed from that edge.
+     - ``channel`` bench (start accepted at a known edge). The logic bench's four start phases are pending.
+   * - R4. A drain-side NMOS row select left the follower in triode at the top of the reset window at
+       ss_cold.
+     - medium
+     - The row select is an sg13_hv PMOS with active-low rsb.
+     - ``column`` bench: ``follower_gain`` at a 1.6 V column at every corner.

@@ -1,0 +1,45 @@
+// Wrapper for ngspice's d_cosim: one input vector and one output vector, because Verilator reorders ports.
+// Ascending ranges make node i of the d_cosim instance bit i of the vector; buses go least significant first.
+// The Icarus shim hangs with more than 32 outputs, so the fine count stays inside (F is the code less 128 D).
+
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [0:4]  inputs,
+    output logic [0:26] outputs
+);
+
+  logic intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done;
+  logic [11:0] code;
+  logic [5:0]  coarse;
+
+  sequencer core (
+      .clk20   (inputs[0]),
+      .rst_n   (inputs[1]),
+      .clk5    (inputs[2]),
+      .start   (inputs[3]),
+      .decision(inputs[4]),
+      .intreset(intreset),
+      .csen    (csen),
+      .swap    (swap),
+      .cren    (cren),
+      .pedestal(pedestal),
+      .subtract(subtract),
+      .stage2  (stage2),
+      .busy    (busy),
+      .done    (done),
+      .code    (code),
+      .coarse  (coarse),
+      .fine    ()
+  );
+
+  assign outputs[0:8] = {intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done};
+
+  for (genvar index = 0; index < 12; index++) begin : code_bits
+    assign outputs[9 + index] = code[index];
+  end
+  for (genvar index = 0; index < 6; index++) begin : coarse_bits
+    assign outputs[21 + index] = coarse[index];
+  end
+
+endmodule
