@@ -39,13 +39,10 @@ CONVERSIONS = [
 
 SEARCH_TOLERANCE = 0.02e-3
 SEARCH_STEPS = 12
+
+# KLU is faster but stopped a few runs with "timestep too small", where the default solver went on.
+SOLVERS = ["klu", ""]
 FLOATING_NODE_TOLERANCES = "abstol=1e-14 vntol=1e-7"
-RELTOL = 1e-3
-
-
-def set_reltol(value):
-    global RELTOL
-    RELTOL = value
 ROUNDS = 3
 
 
@@ -194,7 +191,7 @@ class Search:
         raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
 
 
-def conversion_deck(corner, corner_name, rail, pd):
+def conversion_deck(corner, corner_name, rail, pd, solver=""):
     vddd = corner["vddd"]
     bits = " ".join(f"q{index}" for index in range(27))
     analog = " ".join(f"a{index}" for index in range(7, 27))
@@ -208,7 +205,7 @@ def conversion_deck(corner, corner_name, rail, pd):
 .include {ROOT / 'benches' / 'pixel.spice'}
 * The switched capacitors leave floating nodes, and the operating point needs a path to ground.
 * XSPICE devices cut trtol to 1 unless xtrtol is given, which tripled the time points.
-.option method=gear reltol={RELTOL} {FLOATING_NODE_TOLERANCES} rshunt=1e12 xtrtol=7 klu
+.option method=gear reltol=1e-4 {FLOATING_NODE_TOLERANCES} rshunt=1e12 xtrtol=7 {solver}
 {sources(corner, rail, pd)}
 {logic_sources(corner)}
 Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
@@ -273,7 +270,20 @@ def convert(corner, corner_name, folder, rail, pd, vvp):
     if link.exists() or link.is_symlink():
         link.unlink()
     link.symlink_to(vvp)
-    text, seconds = spice.run(conversion_deck(corner, corner_name, rail, pd), folder, "conversion")
+    text, seconds, solver = None, 0.0, None
+    for solver in SOLVERS:
+        try:
+            text, spent = spice.run(conversion_deck(corner, corner_name, rail, pd, solver), folder, "conversion")
+            seconds += spent
+            break
+        except spice.SimulationError as error:
+            log = (folder / "conversion.log").read_text(errors="replace")
+            seconds += error.seconds
+            if "timestep too small" not in log.lower():
+                raise
+            (folder / f"conversion_failed_{solver or 'sparse'}.log").write_text(log)
+    if text is None:
+        raise spice.SimulationError(f"{folder}: every solver stopped with 'timestep too small'")
     found = spice.values(text)
     vddd = corner["vddd"]
     try:
@@ -293,7 +303,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp):
     changes = measure.crossings(times, decision, vddd / 2)
     margin, delay = measure.capture_margin(edges, changes, 50e-9, 100e-9)
     return {
-        "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
+        "solver": solver or "sparse", "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
         "col_reset": level_at(times, column, RESET_PROBE * 1e-9),
         "col_signal": level_at(times, column, SIGNAL_PROBE * 1e-9),
@@ -307,10 +317,8 @@ def main():
     parser.add_argument("--only", action="append", help="run these conversions alone (names: "
                         + ", ".join(name for name, _, _ in CONVERSIONS) + ")")
     parser.add_argument("--jobs", type=int, default=len(CONVERSIONS))
-    parser.add_argument("--reltol", type=float, default=1e-3, help="of the conversions, for accuracy checks")
     parser.add_argument("--vvp", default=str(ROOT / "build" / "rtl" / "sequencer.vvp"))
     args = parser.parse_args()
-    set_reltol(args.reltol)
 
     corner = corners.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel" / args.corner)
@@ -349,7 +357,7 @@ def main():
         print(f"# {name}: code {result['code']} (D {result['coarse']}, F {result['fine']}), column "
               f"{result['col_reset']:.4f} V then {result['col_signal']:.4f} V, vint {result['vint_low']:.3f} V to "
               f"{result['vint_high']:.3f} V, decision {result['delay_ns']:.1f} ns after clk5, "
-              f"{result['cpu_s']:.0f} CPU s")
+              f"{result['cpu_s']:.0f} CPU s, {result['solver']} solver")
     for name in results:
         print(f"code_{name} = {results[name]['code']}")
         print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")

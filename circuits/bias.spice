@@ -1,4 +1,5 @@
 * constant-gm bias with start-up
+* Device sizes are written by sizing/bias.py from the gm/ID tables; the topology is hand-written.
 
 .subckt bias vdda vss vbn vbnc vbp vbpc
 

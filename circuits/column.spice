@@ -1,4 +1,5 @@
 * pixel readout path and column load
+* Device sizes are written by sizing/column.py from the gm/ID tables; the topology is hand-written.
 
 .subckt column vdda vss fd rsb col vbn vbnc
 

@@ -1,4 +1,5 @@
 * comparator: two-stage preamplifier, StrongARM latch, SR hold, output to vddd
+* Device sizes are written by sizing/comparator.py from the gm/ID tables; the topology is hand-written.
 
 .subckt comparator vdda vddd vss inp inn strobe out vbn vbp
 

@@ -1,4 +1,5 @@
 * switched-capacitor integrator
+* Device sizes are written by sizing/integrator.py from the gm/ID tables; the topology is hand-written.
 
 .subckt integrator vdda vss vcm vrefp vrefn col vint vbn vbnc vbp vbpc ir irb scol scolb sref srefb
 + stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb rtsum rtsumb

@@ -1,4 +1,5 @@
 * level shifters, phase generator, switch-gate logic and drivers
+* Device sizes are written by sizing/levelshift.py from the gm/ID tables; the topology is hand-written.
 
 .subckt levelshift vdda vddd vss clk5 clk20 intreset csen swap cren pedestal subtract stage2
 + ir irb scol scolb sref srefb stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb

@@ -1,4 +1,5 @@
 * folded-cascode OTA, NMOS input, single-ended
+* Device sizes are written by sizing/ota.py from the gm/ID tables; the topology is hand-written.
 
 .subckt ota vdda vss inp inn out vbn vbnc vbp vbpc
 

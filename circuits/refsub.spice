@@ -1,4 +1,5 @@
 * one-bit reference subtractor
+* Device sizes are written by sizing/integrator.py from the gm/ID tables; the topology is hand-written.
 
 .subckt refsub vdda vss vcm vrefp vrefn sum rrefp rrefpb rrefn rrefnb rtcm rtcmb rtsum rtsumb
 

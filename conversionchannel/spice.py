@@ -11,7 +11,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, seconds=0.0):
+        super().__init__(message)
+        self.seconds = seconds
 
 
 def spiceinit(folder):
@@ -34,20 +36,21 @@ def run(deck_text, folder, name="run"):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
+    seconds = usage.ru_utime + usage.ru_stime
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    check(text, code, log)
-    return text, usage.ru_utime + usage.ru_stime
+    check(text, code, log, seconds)
+    return text, seconds
 
 
-def check(text, code, log):
+def check(text, code, log, seconds=0.0):
     if code != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        raise SimulationError(f"ngspice failed (exit {code}); see {log}")
+        raise SimulationError(f"ngspice failed (exit {code}); see {log}", seconds)
 
 
 def values(text):
-    """The 'name = number' lines that ngspice printed, as {name: float}."""
+    """The 'name = number' lines that ngspice printed, as {name: float}; a measure's 'from= to=' may follow."""
     found = {}
-    for name, number in re.findall(rf"(?m)^\s*([\w.\[\]()@:]+)\s*=\s*({NUMBER})\s*$", text):
+    for name, number in re.findall(rf"(?m)^\s*([\w.\[\]()@:]+)\s*=\s*({NUMBER})(?=\s|$)", text):
         found[name.lower()] = float(number)
     return found

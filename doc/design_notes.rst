@@ -82,3 +82,32 @@ No diode models at sf
 Level search stalled 0.03 mV from target
    ngspice printed six significant digits, coarser than the 0.02 mV tolerance. The run folders set
    ``numdgt`` to 10.
+
+Level search did not converge at zero scale
+   The column level after the transfer pulse jumped by up to 1 mV for pd steps of a few uV, because fd is a
+   floating 1.6 fF node and the default current tolerance (1 pA) allows mV of error on it. The search deck
+   now runs with reltol = 1e-5, abstol = 1e-14, vntol = 1e-7, chgtol = 1e-16 and a 2 ns step limit, where the
+   level moves smoothly with pd. The reset level also depends on pd, through the transfer gate's leakage, so
+   the rail and pd are searched in turn until both are within 0.02 mV.
+
+Conversion operating point failed
+   The switch-capacitor nodes float at DC and the operating point stopped with "timestep too small". An
+   rshunt of 1e12 ohm gives every node a path to ground (1.6 pA at 1.6 V, about 10 uV on Ci over a
+   conversion) and the operating point converges by gmin stepping.
+
+Conversion took 35 minutes of CPU
+   With d_cosim in the deck, ngspice cuts trtol to 1, which about tripled the time points, and clk20
+   switched the interface in every cycle although only stage two uses it. ``xtrtol = 7`` restores the usual
+   truncation tolerance, and a kit AND gate passes clk20 to the interface only while stage2 is high. That also
+   saves the interface's switching power in stage one.
+
+Loose tolerances moved the code by 15 LSB
+   With reltol = 1e-3 the half-scale code sat 15 LSB away from the run at reltol = 1e-4 with the same
+   pixel levels. Each charge transfer carries a truncation error of the order of reltol, and the integrator
+   adds about 30 of them. The conversions run at reltol = 1e-4.
+
+Timestep too small in mid-conversion
+   A few conversions stopped with a timestep of 1e-21 s about 9 ns after a clk5 edge, where the phase gates
+   switch. The failures moved with the solver and the tolerances and were not tied to one circuit state. The
+   bench runs a conversion with KLU first and, only after "timestep too small", again with the default
+   solver, and prints the solver each conversion used.
