@@ -111,3 +111,15 @@ Timestep too small in mid-conversion
    switch. The failures moved with the solver and the tolerances and were not tied to one circuit state. The
    bench runs a conversion with KLU first and, only after "timestep too small", again with the default
    solver, and prints the solver each conversion used.
+
+Channel
+-------
+
+Common shift missed at ff_hot and sf_cold (first attempt, open)
+   The half-scale codes with the reset at 1.4 V and at 1.6 V differ by 6 LSB at ff_hot and 3 LSB at sf_cold,
+   against 2 LSB, and by 1 LSB at tt and ss_cold. With the reset at 1.4 V, vint falls to 0.68 V, below the
+   0.8 V of the plan, because the OTA's offset charge adds to the reset samples. The OTA's gain is least at
+   the bottom of its output range, and at ff_hot the bias's vbnc leaves the output NMOS cascode only about
+   50 mV in saturation at 0.7 V, so the two conversions see different leakage. The likely fixes are a lower
+   vbnc at ff_hot, or a local cascode bias in the OTA, together with the ota bench's range extended below
+   0.7 V. The row stands in the pending list with its figures until then.
