@@ -52,6 +52,12 @@ class Table:
         width = current / at("id_per_um")
         return Point(width, at("vgs"), gm_id * current, at("gds_id") * current, at("vth"), at("cgg_per_um") * width)
 
+    def vgs_at(self, length, density):
+        """Gate voltage that gives DENSITY (A/um) at this length, interpolated on a log scale."""
+        curve = self.curve(length)
+        order = numpy.argsort(curve["id_per_um"])
+        return float(numpy.interp(numpy.log(density), numpy.log(curve["id_per_um"][order]), curve["vgs"][order]))
+
     def current_density(self, length, vgs):
         curve = self.curve(length)
         return float(numpy.interp(vgs, curve["vgs"], curve["id_per_um"]))

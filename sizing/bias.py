@@ -30,12 +30,6 @@ WIDTH_OFFSET = 0.006
 RESISTOR_WIDTH = 1.0
 
 
-def vgs_at(table, length, density):
-    curve = table.curve(length)
-    order = numpy.argsort(curve["id_per_um"])
-    return float(numpy.interp(numpy.log(density), numpy.log(curve["id_per_um"][order]), curve["vgs"][order]))
-
-
 def rppd_length(resistance):
     body = resistance - 2 * END / (RESISTOR_WIDTH * 1e-6)
     return round(body / SHEET * (RESISTOR_WIDTH + WIDTH_OFFSET), 1)
@@ -57,7 +51,7 @@ def main():
     density = UNIT_CURRENT / UNIT_NMOS[0]
 
     # core resistor from the gate-voltage difference of MN1 and MN2
-    difference = vgs_at(nmos, UNIT_NMOS[1], density) - vgs_at(nmos, UNIT_NMOS[1], density / RATIO) - BODY_SHIFT
+    difference = nmos.vgs_at(UNIT_NMOS[1], density) - nmos.vgs_at(UNIT_NMOS[1], density / RATIO) - BODY_SHIFT
     core = difference / branch
 
     # Cascode gates put each unit drain MARGIN beyond 2/(gm/ID); that estimate reads about

@@ -33,19 +33,13 @@ RESISTANCE_SS = CORE_RESISTANCE_TT * 286 / 260 * (1 + 170e-6 * (-40 - 27))
 SUPPLY_SS = 3.0
 
 
-def vgs_at(table, length, density):
-    curve = table.curve(length)
-    order = numpy.argsort(curve["id_per_um"])
-    return float(numpy.interp(numpy.log(density), numpy.log(curve["id_per_um"][order]), curve["vgs"][order]))
-
-
 def unit_current(table):
     """Branch current of the beta multiplier at this corner, scaled to one unit device."""
     low, high = 1e-6, 20e-6
     for _ in range(60):
         branch = (low + high) / 2
         density = branch / CORE_WIDTH
-        drop = vgs_at(table, UNIT_NMOS[1], density) - vgs_at(table, UNIT_NMOS[1], density / CORE_RATIO)
+        drop = table.vgs_at(UNIT_NMOS[1], density) - table.vgs_at(UNIT_NMOS[1], density / CORE_RATIO)
         if drop - BODY_SHIFT > branch * RESISTANCE_SS:
             low = branch
         else:

@@ -37,7 +37,23 @@ models. The run that made each figure is named beside it.
 
 The whole-channel figures are in the table of the `channel` bench below.
 
-CHANNEL_TABLE
+| channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | TTCODES | 177, 1035, 1884, 2734 | 167, 1023, 1875, 2726 | 189, 1042, 1897, 2748 |
+| code at 1/2 scale, reset 1.6 V | 1886 | 1883 | 1881 | 1900 |
+| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | TTINNER | 5.667 | 3.000 | 2.000 |
+| common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | **6, unmet** | **3, unmet** |
+| half scale less zero scale (1666 to 1748 LSB at tt) | TTHALF | 1707 | 1708 | 1708 |
+| power over one conversion (at most 1.2 mW at tt) | TTPOWER | 0.557 | 1.187 | 0.810 |
+| stage-one capture margin before the 50 ns edge | TTMARGIN | 38.7 ns | 40.9 ns | 41.7 ns |
+
+These come from the `channel` command bench as `signoff run signoff/conversionchannel.toml` ran it on the
+schematic (first run of 2026-12-20, and the run before it for the columns it shares). Every conversion is a
+separate transistor-level transient of about 260 devices with the sequencer's RTL in d_cosim, and costs about
+1100 CPU seconds on one thread. The power is that of the channel's vdda and vddd; the sequencer runs as RTL,
+so its own power (about 50 uW in the plan) is not in the figure. The common-shift row is unmet at ff_hot and
+sf_cold and stands in `signoff/pending` with its likely cause. The model's rows (noise, DNL, missing codes,
+monotonicity, model agreement), the logic bench and the flow are not built yet, and stand there too.
 
 ## Sign-off
 
