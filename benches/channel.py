@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import os
-import shutil
 import sys
 from pathlib import Path
 

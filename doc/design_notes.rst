@@ -123,3 +123,9 @@ Common shift missed at ff_hot and sf_cold (first attempt, open)
    50 mV in saturation at 0.7 V, so the two conversions see different leakage. The likely fixes are a lower
    vbnc at ff_hot, or a local cascode bias in the OTA, together with the ota bench's range extended below
    0.7 V. The row stands in the pending list with its figures until then.
+
+vint leaves the planned range
+   The plan expected vint between 0.8 V and 1.83 V. The conversions take it from 0.63 V (three-quarter scale
+   with the reset at 1.4 V) to 2.09 V (sf_cold), because the OTA's offset charge and the extra final
+   decision cycles add to the plan's swing. The ota bench checks the gain from 0.7 V to 2.1 V, so the
+   bottom 70 mV of the swing is not covered yet. This goes with the common-shift fix above.

@@ -25,32 +25,42 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's
-models. The run that made each figure is named beside it.
+models by `signoff run signoff/conversionchannel.toml` in a clean clone on 2026-12-20. The bench that made each
+figure is named beside it.
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
 | OTA DC gain, least over 0.7 to 1.9 V (at least 70 dB) | 78.9 | 80.1 | 72.7 | 79.4 | `ota` bench |
+| OTA DC gain, least over 0.7 to 2.1 V (printed) | 78.9 | 80.1 | 72.7 | 79.4 | `ota` bench |
 | OTA phase margin in p2 (at least 55 deg) | 71.5 | 74.1 | 69.1 | 70.9 | `ota` bench |
+| OTA phase margin in p1 and during reset (printed) | 53.9, 53.1 | 55.7, 55.1 | 51.9, 51.0 | 53.9, 53.1 | `ota` bench |
 | integrator settling, 0.5 V step to 0.1 % (at most 80 ns) | 32.7 | 38.6 | 29.4 | 33.1 | `settle` bench |
 | column step through Cs in p2, to 0.1 % (printed) | 34.8 | 43.0 | 31.9 | 34.5 | `settle` bench |
 | bias start-up after the supply reaches 3.0 V (at most 10 us) | 0 | 0 | 0 | 0 | `startup` bench |
+| follower gain with the column at 1.6 V (project row, at least 0.8) | 0.861 | 0.859 | 0.863 | 0.863 | `column` bench |
+| vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 669 | 301 | 1027 | 945 | `column` bench |
 
-The whole-channel figures are in the table of the `channel` bench below.
+The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the
+start-up device removed it stays at zero current and the bench fails. The whole-channel figures are in the
+table of the `channel` bench below.
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | TTCODES | 177, 1035, 1884, 2734 | 167, 1023, 1875, 2726 | 189, 1042, 1897, 2748 |
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 175, 1034, 1885, 2736 | 177, 1035, 1884, 2734 | 167, 1023, 1875, 2726 | 189, 1042, 1897, 2748 |
 | code at 1/2 scale, reset 1.6 V | 1886 | 1883 | 1881 | 1900 |
-| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | TTINNER | 5.667 | 3.000 | 2.000 |
+| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 5.333 | 5.667 | 3.000 | 2.000 |
 | common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | **6, unmet** | **3, unmet** |
-| half scale less zero scale (1666 to 1748 LSB at tt) | TTHALF | 1707 | 1708 | 1708 |
-| power over one conversion (at most 1.2 mW at tt) | TTPOWER | 0.557 | 1.187 | 0.810 |
-| stage-one capture margin before the 50 ns edge | TTMARGIN | 38.7 ns | 40.9 ns | 41.7 ns |
+| half scale less zero scale (1666 to 1748 LSB at tt) | 1710 | 1707 | 1708 | 1708 |
+| power over one conversion (at most 1.2 mW at tt) | 0.814 | 0.557 | 1.187 | 0.810 |
+| stage-one capture margin before the 50 ns edge | 39.9 ns | 38.7 ns | 40.9 ns | 41.7 ns |
 
 These come from the `channel` command bench as `signoff run signoff/conversionchannel.toml` ran it on the
-schematic (first run of 2026-12-20, and the run before it for the columns it shares). Every conversion is a
-separate transistor-level transient of about 260 devices with the sequencer's RTL in d_cosim, and costs about
-1100 CPU seconds on one thread. The power is that of the channel's vdda and vddd; the sequencer runs as RTL,
+schematic, in a clean clone on 2026-12-20. Every conversion is a separate transistor-level transient of about
+260 devices with the sequencer's RTL in d_cosim, and costs 1230 to 1300 CPU seconds on one thread when 20 of
+them share 8 cores (about 1100 seconds when fewer do). The tt zero-scale conversion stops with "timestep too
+small" under KLU at 19.5 us and is run again with the default solver, which brings it to 2219 CPU seconds.
+The whole `.ci/run` took 77 minutes on 8 cores, of which the spec check was 4530 s, well over the 30 minutes
+that CI aims at; the channel bench is most of it. The power is that of the channel's vdda and vddd; the sequencer runs as RTL,
 so its own power (about 50 uW in the plan) is not in the figure. The common-shift row is unmet at ff_hot and
 sf_cold and stands in `signoff/pending` with its likely cause. The model's rows (noise, DNL, missing codes,
 monotonicity, model agreement), the logic bench and the flow are not built yet, and stand there too.
