@@ -101,10 +101,11 @@ Conversion took 35 minutes of CPU
    truncation tolerance, and a kit AND gate passes clk20 to the interface only while stage2 is high. That also
    saves the interface's switching power in stage one.
 
-Loose tolerances moved the code by 15 LSB
-   With reltol = 1e-3 the half-scale code sat 15 LSB away from the run at reltol = 1e-4 with the same
-   pixel levels. Each charge transfer carries a truncation error of the order of reltol, and the integrator
-   adds about 30 of them. The conversions run at reltol = 1e-4.
+Loose tolerances moved the codes by up to 14 LSB
+   With the same pixel levels at tt, reltol = 1e-3 gave 167, 1020 and 2722 at zero, quarter and
+   three-quarter scale, and reltol = 1e-4 gave 175, 1034 and 2736, so the codes moved by 8 to 14 LSB. Each
+   charge transfer carries a truncation error of the order of reltol, and the integrator adds about 30 of
+   them. The conversions run at reltol = 1e-4; a run at 1e-5 to show that 1e-4 has converged was not made.
 
 Timestep too small in mid-conversion
    A few conversions stopped with a timestep of 1e-21 s about 9 ns after a clk5 edge, where the phase gates
