@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all rtl gmid sizes check-sizes convert channel test signoff check clean
+.PHONY: all rtl gmid sizes check-sizes convert channel test signoff check crossed clean
 
 all: rtl
 
@@ -41,6 +41,13 @@ test:
 
 signoff: rtl
 	signoff run signoff/conversionchannel.toml
+
+# Block benches at corners that cross the specification's ranges; CI does not run these.
+CROSSED := ss_hot,ff_cold,tt_wcs,tt_bcs,fs_hot
+CROSSED_BENCHES := startup column ota settle comparator levelshift
+
+crossed:
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2
 
 # the project's test command
 check: all check-sizes test signoff
