@@ -5,9 +5,13 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all rtl gmid sizes check-sizes convert channel test signoff check crossed clean
+.PHONY: all deps rtl gmid sizes check-sizes convert channel exact test signoff check crossed clean
 
 all: rtl
+
+# Python packages of the benches, sizing scripts and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # sequencer for d_cosim
 rtl: $(BUILD)/rtl/sequencer.vvp
@@ -36,7 +40,11 @@ convert: rtl
 channel: rtl
 	$(PYTHON) benches/channel.py --corner $(CORNER)
 
-test:
+# the five conversions at tt with ten times tighter tolerances, outside CI
+exact: rtl
+	$(PYTHON) benches/channel.py --corner tt --accuracy tight
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -50,7 +58,7 @@ crossed:
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2
 
 # the project's test command
-check: all check-sizes test signoff
+check: deps all check-sizes test signoff
 
 clean:
 	rm -rf $(BUILD)

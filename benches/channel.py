@@ -21,9 +21,12 @@ LSB = 1.2 / 4096
 # timing, in ns
 CLK20, CLK5 = 50.0, 200.0
 EDGE = 1.0
+# Row lines are slow. With 1 ns or 20 ns edges the charge that the reset and transfer gates leave on fd
+# moved by 1 to 3 mV with the conversion's time steps; with 100 ns edges it agrees within 0.03 mV.
+PIXEL_EDGE = 100.0
 CLOCK_DELAY = 10.0
 START_RISE, START_FALL = 400.0, 700.0
-RESET_FALL, RESET_RISE = 50.0, 350.0
+RESET_FALL, RESET_RISE = 20.0, 250.0
 TICK0 = 460.0
 CYCLES = 108
 
@@ -39,10 +42,23 @@ CONVERSIONS = [
 SEARCH_TOLERANCE = 0.02e-3
 SEARCH_STEPS = 12
 
+# delivered inputs, from the conversion's own column
+RESET_TOLERANCE = 1e-3
+DIFFERENCE_TOLERANCE = 0.05e-3
+
 # KLU is faster but stopped a few runs with "timestep too small", where the default solver went on.
 SOLVERS = ["klu", ""]
 FLOATING_NODE_TOLERANCES = "abstol=1e-14 vntol=1e-7"
+# rshunt drains fd at about V/R through the whole run, so the search deck carries the same value.
+RSHUNT = "rshunt=1e12"
 ROUNDS = 3
+
+# Conversion tolerances and step limits (ns). "tight" is ten times tighter in every tolerance and step
+# limit that the codes and the pixel levels depend on, for the convergence check. XSPICE devices cut
+# trtol to 1 unless xtrtol is given, which tripled the time points.
+ACCURACY = {"normal": "reltol=1e-4 abstol=1e-14 vntol=1e-7 xtrtol=14",
+            "tight": "reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-15 xtrtol=7"}
+MAX_STEP = {"normal": 1.0, "tight": 0.1}
 
 
 def cycle_start(cycle):
@@ -50,14 +66,21 @@ def cycle_start(cycle):
     return TICK0 - CLK20 + cycle * CLK5
 
 
-RESET_PROBE = cycle_start(17) + 95.0
-SIGNAL_PROBE = cycle_start(54) + 195.0
+RESET_CYCLES = range(2, 34)
+SIGNAL_CYCLES = range(38, 70)
+
+# Cs is on the column in p1 of the reset phase and in p2 of the signal phase
+RESET_SAMPLED = [cycle_start(cycle) + 95.0 for cycle in RESET_CYCLES]
+SIGNAL_SAMPLED = [cycle_start(cycle) + 195.0 for cycle in SIGNAL_CYCLES]
+RESET_AWAY = [cycle_start(cycle) + 195.0 for cycle in RESET_CYCLES]
+SIGNAL_AWAY = [cycle_start(cycle) + 95.0 for cycle in SIGNAL_CYCLES]
+
 TRANSFER_FALL, TRANSFER_RISE = cycle_start(34) + 100.0, cycle_start(35) + 100.0
 END = cycle_start(CYCLES) + 100.0
 
 
-def pulse_low(high, fall, rise):
-    return f"PWL(0 {high} {fall:g}n {high} {fall + EDGE:g}n 0 {rise:g}n 0 {rise + EDGE:g}n {high})"
+def pulse_low(high, fall, rise, edge):
+    return f"PWL(0 {high} {fall:g}n {high} {fall + edge:g}n 0 {rise:g}n 0 {rise + edge:g}n {high})"
 
 
 def ramp_wave():
@@ -93,9 +116,9 @@ Rrefn vrefn_source vrefn 20
 Vrail rail 0 {rail:.6f}
 Vpd pd_source 0 {pd:.6f}
 Rpd pd_source pd 10k
-Vrstb rstb_source 0 {pulse_low(vdd, RESET_FALL, RESET_RISE)}
+Vrstb rstb_source 0 {pulse_low(vdd, RESET_FALL, RESET_RISE, PIXEL_EDGE)}
 Rrstb rstb_source rstb 200
-Vtxb txb_source 0 {pulse_low(vdd, TRANSFER_FALL, TRANSFER_RISE)}
+Vtxb txb_source 0 {pulse_low(vdd, TRANSFER_FALL, TRANSFER_RISE, PIXEL_EDGE)}
 Rtxb txb_source txb 200
 Vrsb rsb_source 0 0
 Rrsb rsb_source rsb 200
@@ -138,38 +161,46 @@ def stdcells():
 
 
 def search_deck(corner, corner_name, rail, pd):
+    probes = "\n".join(f"meas tran reset{index} find v(col) at={when:g}n" for index, when in enumerate(RESET_AWAY))
+    probes += "\n" + "\n".join(f"meas tran signal{index} find v(col) at={when:g}n" for index, when in enumerate(SIGNAL_AWAY))
     return f"""pixel and column level search
 {header_lines(corner_name, ['bias', 'column'])}
 .include {ROOT / 'benches' / 'pixel.spice'}
 * fd is a floating 1.6 fF node, so the current and charge tolerances must be far below a pA.
-.option method=gear reltol=1e-5 {FLOATING_NODE_TOLERANCES} chgtol=1e-16
+.option method=gear reltol=1e-5 {FLOATING_NODE_TOLERANCES} chgtol=1e-16 {RSHUNT}
 {sources(corner, rail, pd)}
 Xbias vdda 0 vbn vbnc vbp vbpc bias
 Xcolumn vdda 0 fd rsb col vbn vbnc column
 .control
 save col
-tran 1n {SIGNAL_PROBE + 10:g}n 0 2n
-meas tran col_reset find v(col) at={RESET_PROBE:g}n
-meas tran col_signal find v(col) at={SIGNAL_PROBE:g}n
+tran 1n {SIGNAL_AWAY[-1] + 10:g}n 0 2n
+{probes}
 .endc
 .end
 """
 
 
 class Search:
-    """Rail and transfer levels that put the settled column on its targets."""
+    """Rail and transfer levels that put the column's phase means on their targets."""
 
-    def __init__(self, corner, corner_name, folder):
-        self.corner, self.corner_name, self.folder = corner, corner_name, Path(folder)
+    def __init__(self, corner, corner_name, folder, name=""):
+        self.corner, self.corner_name, self.folder, self.name = corner, corner_name, Path(folder), name
         self.runs = 0
 
     def levels(self, rail, pd):
+        """Mean column level of each phase at the instants where Cs is away from the column."""
         self.runs += 1
         text, _ = spice.run(search_deck(self.corner, self.corner_name, rail, pd), self.folder, f"search{self.runs}")
         found = spice.values(text)
-        if "col_reset" not in found or "col_signal" not in found:
-            raise spice.SimulationError(f"the search run {self.runs} printed no column level")
-        return found["col_reset"], found["col_signal"]
+        means = []
+        for phase, count in (("reset", len(RESET_AWAY)), ("signal", len(SIGNAL_AWAY))):
+            missing = [index for index in range(count) if f"{phase}{index}" not in found]
+            if missing:
+                raise spice.SimulationError(f"the search run {self.runs} printed no {phase} level at {missing}")
+            means.append(sum(found[f"{phase}{index}"] for index in range(count)) / count)
+        print(f"# {self.name}: search run {self.runs}, reset {means[0]:.6f} V, difference "
+              f"{means[0] - means[1]:.6f} V", flush=True)
+        return tuple(means)
 
     def find(self, reset, difference):
         """The fd leakage through the transfer gate depends on pd, so rail and pd are searched in turn."""
@@ -190,7 +221,7 @@ class Search:
         raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
 
 
-def conversion_deck(corner, corner_name, rail, pd, solver=""):
+def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal"):
     vddd = corner["vddd"]
     bits = " ".join(f"q{index}" for index in range(27))
     analog = " ".join(f"a{index}" for index in range(7, 27))
@@ -203,8 +234,7 @@ def conversion_deck(corner, corner_name, rail, pd, solver=""):
 .include {ROOT / 'circuits' / 'channel.spice'}
 .include {ROOT / 'benches' / 'pixel.spice'}
 * The switched capacitors leave floating nodes, and the operating point needs a path to ground.
-* XSPICE devices cut trtol to 1 unless xtrtol is given, which tripled the time points.
-.option method=gear reltol=1e-4 {FLOATING_NODE_TOLERANCES} rshunt=1e12 xtrtol=7 {solver}
+.option method=gear {ACCURACY[accuracy]} {RSHUNT} {solver}
 {sources(corner, rail, pd)}
 {logic_sources(corner)}
 Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
@@ -229,7 +259,7 @@ aresults [{' '.join(f'q{index}' for index in range(7, 27))}] [{analog}] to_analo
 
 .control
 save clk5 decision col xchannel.vint ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
-tran 1n {END:g}n
+tran 1n {END:g}n 0 {MAX_STEP[accuracy]:g}n
 meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
 meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
 {reads}
@@ -254,15 +284,7 @@ def read_waves(path):
     return columns
 
 
-def level_at(times, values, when):
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            share = (when - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise ValueError(f"the waveform ends before {when} s")
-
-
-def convert(corner, corner_name, folder, rail, pd, vvp):
+def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name="conversion"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "sequencer.vvp"
@@ -272,7 +294,9 @@ def convert(corner, corner_name, folder, rail, pd, vvp):
     text, seconds, solver = None, 0.0, None
     for solver in SOLVERS:
         try:
-            text, spent = spice.run(conversion_deck(corner, corner_name, rail, pd, solver), folder, "conversion")
+            text, spent = spice.run(conversion_deck(corner, corner_name, rail, pd, solver, accuracy), folder, "conversion",
+                                    progress=lambda cycle, seconds: print(f"# {name}: cycle {cycle} of {CYCLES}, "
+                                                                          f"{seconds:.0f} s", flush=True))
             seconds += spent
             break
         except spice.SimulationError as error:
@@ -301,13 +325,32 @@ def convert(corner, corner_name, folder, rail, pd, vvp):
     edges = [time for time in measure.crossings(times, clock, vddd / 2, rising=True) if first - 5e-9 <= time <= last]
     changes = measure.crossings(times, decision, vddd / 2)
     margin, delay = measure.capture_margin(edges, changes, 50e-9, 100e-9)
+    def mean(instants):
+        return measure.mean_at(times, column, [when * 1e-9 for when in instants])
+
+    settled = [cycle_start(cycle) + offset for cycle in range(1, 73) for offset in (95.0, 195.0)]
+    settled = [measure.mean_at(times, vint, [when * 1e-9]) for when in settled]
+    ramp_from, ramp_to = cycle_start(74) * 1e-9, cycle_start(105) * 1e-9
+    settled += [value for time, value in zip(times, vint) if ramp_from <= time <= ramp_to]
     return {
         "solver": solver or "sparse", "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
-        "col_reset": level_at(times, column, RESET_PROBE * 1e-9),
-        "col_signal": level_at(times, column, SIGNAL_PROBE * 1e-9),
+        "reset": mean(RESET_AWAY), "signal": mean(SIGNAL_AWAY),
+        "reset_sampled": mean(RESET_SAMPLED), "signal_sampled": mean(SIGNAL_SAMPLED),
         "vint_low": min(vint), "vint_high": max(value for time, value in zip(times, vint) if time >= first),
+        "vint_settled_low": min(settled), "vint_settled_high": max(settled),
     }
+
+
+def delivered_misses(result, reset, difference):
+    """What the conversion's column missed of its targets, beyond the bench's tolerances."""
+    misses = []
+    if abs(result["reset"] - reset) > RESET_TOLERANCE:
+        misses.append(f"reset {result['reset']:.6f} V against {reset:.6f} V")
+    got = result["reset"] - result["signal"]
+    if abs(got - difference) > DIFFERENCE_TOLERANCE:
+        misses.append(f"difference {got * 1e3:.4f} mV against {difference * 1e3:.4f} mV")
+    return misses
 
 
 def main():
@@ -316,11 +359,14 @@ def main():
     parser.add_argument("--only", action="append", help="run these conversions alone (names: "
                         + ", ".join(name for name, _, _ in CONVERSIONS) + ")")
     parser.add_argument("--jobs", type=int, default=len(CONVERSIONS))
+    parser.add_argument("--accuracy", choices=sorted(ACCURACY), default="normal")
     parser.add_argument("--vvp", default=str(ROOT / "build" / "rtl" / "sequencer.vvp"))
     args = parser.parse_args()
 
     corner = corners.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel" / args.corner)
+    if args.accuracy != "normal" and not os.environ.get("SIGNOFF_DIR"):
+        folder = folder.with_name(f"{args.corner}_{args.accuracy}")
     folder.mkdir(parents=True, exist_ok=True)
     vvp = Path(args.vvp).resolve()
     if not vvp.exists():
@@ -332,35 +378,45 @@ def main():
     # pixel levels
     def search(entry):
         name, reset, share = entry
-        return name, Search(corner, args.corner, folder / "search" / name).find(reset, share * FULL_SCALE)
+        return name, Search(corner, args.corner, folder / "search" / name, name).find(reset, share * FULL_SCALE)
 
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         levels = dict(pool.map(search, chosen))
     for name, reset, share in chosen:
         rail, pd, col_reset, col_signal = levels[name]
-        print(f"# {name}: rail {rail:.5f} V, pd {pd:.5f} V, column {col_reset:.6f} V then {col_signal:.6f} V, "
-              f"reset off by {(col_reset - reset) * 1e3:+.4f} mV, difference off by "
-              f"{((col_reset - col_signal) - share * FULL_SCALE) * 1e3:+.4f} mV")
+        print(f"# {name}: rail {rail:.6f} V, pd {pd:.6f} V, search means {col_reset:.6f} V then {col_signal:.6f} V")
 
     # conversions
     def run(entry):
         name = entry[0]
         rail, pd = levels[name][:2]
-        return name, convert(corner, args.corner, folder / name, rail, pd, vvp)
+        return name, convert(corner, args.corner, folder / name, rail, pd, vvp, args.accuracy, name)
 
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = dict(pool.map(run, chosen))
 
+    misses = []
     for name, reset, share in chosen:
         result = results[name]
-        print(f"# {name}: code {result['code']} (D {result['coarse']}, F {result['fine']}), column "
-              f"{result['col_reset']:.4f} V then {result['col_signal']:.4f} V, vint {result['vint_low']:.3f} V to "
-              f"{result['vint_high']:.3f} V, decision {result['delay_ns']:.1f} ns after clk5, "
-              f"{result['cpu_s']:.0f} CPU s, {result['solver']} solver")
+        difference = result["reset"] - result["signal"]
+        sampled = result["reset_sampled"] - result["signal_sampled"]
+        print(f"# {name}: code {result['code']} (D {result['coarse']}, F {result['fine']}), {result['cpu_s']:.0f} CPU s, "
+              f"{result['solver']} solver")
+        print(f"#   delivered: reset {result['reset']:.6f} V, difference {difference * 1e3:.4f} mV "
+              f"(targets {reset:.6f} V, {share * FULL_SCALE * 1e3:.4f} mV)")
+        print(f"#   sampled by Cs: reset {result['reset_sampled']:.6f} V, difference {sampled * 1e3:.4f} mV, "
+              f"chain settling error {(sampled - difference) * 1e3:+.4f} mV")
+        print(f"#   vint settled {result['vint_settled_low']:.3f} to {result['vint_settled_high']:.3f} V, "
+              f"transient {result['vint_low']:.3f} to {result['vint_high']:.3f} V; decision "
+              f"{result['delay_ns']:.1f} ns after clk5")
+        misses += [f"{name}: {miss}" for miss in delivered_misses(result, reset, share * FULL_SCALE)]
     for name in results:
         print(f"code_{name} = {results[name]['code']}")
         print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")
+        print(f"difference_mv_{name} = {(results[name]['reset'] - results[name]['signal']) * 1e3:.4f}")
     print(f"capture_margin_ns = {min(result['margin_ns'] for result in results.values()):.2f}")
+    print(f"vint_settled_low_v = {min(result['vint_settled_low'] for result in results.values()):.4f}")
+    print(f"vint_settled_high_v = {max(result['vint_settled_high'] for result in results.values()):.4f}")
     if "half" in results:
         print(f"power_mw = {results['half']['power_mw']:.4f}")
     if "zero" in results and "half" in results:
@@ -370,6 +426,10 @@ def main():
     if all(name in results for name in ("zero", "quarter", "half", "three_quarter")):
         codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
+    if misses:
+        # the codes then measure the bench, not the converter
+        print("the column did not deliver the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

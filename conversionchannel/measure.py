@@ -1,5 +1,6 @@
 """Measurements of the channel bench: codes, linearity, level search and capture margin."""
 
+import bisect
 import math
 
 FULL_CODE = 4095
@@ -88,3 +89,25 @@ def capture_margin(clock_edges, decision_changes, deadline, window):
     if not delays:
         raise ValueError("the decision never changed after a strobe")
     return deadline - max(delays), max(delays)
+
+
+def mean_at(times, values, instants):
+    """Mean of VALUES, linearly interpolated at each of INSTANTS, which must lie inside the waveform."""
+    if not instants:
+        raise ValueError("no instants")
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError(f"{len(times)} times against {len(values)} values")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the times are not in order")
+    total = 0.0
+    for when in instants:
+        if not times[0] <= when <= times[-1]:
+            raise ValueError(f"{when} s lies outside the waveform, {times[0]} to {times[-1]} s")
+        index = max(1, bisect.bisect_left(times, when))
+        span = times[index] - times[index - 1]
+        share = (when - times[index - 1]) / span if span > 0 else 1.0
+        level = values[index - 1] + share * (values[index] - values[index - 1])
+        if not math.isfinite(level):
+            raise ValueError(f"no level at {when} s")
+        total += level
+    return total / len(instants)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .corners import pdk_root
@@ -24,8 +25,15 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name="run"):
-    """Write NAME.sp in FOLDER, simulate it, and return (log text, CPU seconds of that run)."""
+def progress_cycles(text):
+    """Cycle numbers of the sequencer's progress lines in a log, in order."""
+    return [int(number) for number in re.findall(r"(?m)^sequencer cycle (\d+)\b", text)]
+
+
+def run(deck_text, folder, name="run", progress=None, poll=20.0):
+    """Write NAME.sp in FOLDER, simulate it, and return (log text, CPU seconds of that run).
+
+    With PROGRESS, each new sequencer cycle in the log is passed on as progress(cycle, seconds since the start)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -35,7 +43,16 @@ def run(deck_text, folder, name="run"):
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+        started, reported = time.monotonic(), 0
+        while True:
+            pid, status, usage = os.wait4(process.pid, 0 if progress is None else os.WNOHANG)
+            if pid:
+                break
+            time.sleep(poll)
+            cycles = progress_cycles(log.read_text(errors="replace"))
+            if len(cycles) > reported:
+                progress(cycles[-1], time.monotonic() - started)
+                reported = len(cycles)
     seconds = usage.ru_utime + usage.ru_stime
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")

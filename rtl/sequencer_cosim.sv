@@ -42,4 +42,11 @@ module sequencer_cosim (
     assign outputs[21 + index] = coarse[index];
   end
 
+  // progress for the bench's log; Icarus buffers its output, so each line is flushed
+  always @(posedge inputs[0])
+    if (core.tick && core.busy && core.cycle % 8 == 0) begin
+      $display("sequencer cycle %0d at %0t", core.cycle, $time);
+      $fflush;
+    end
+
 endmodule

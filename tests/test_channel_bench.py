@@ -37,7 +37,30 @@ def test_ramp_steps_on_falling_clk20_edges():
 
 def test_transfer_pulse_sits_in_the_gap():
     assert channel.cycle_start(34) < channel.TRANSFER_FALL < channel.TRANSFER_RISE < channel.cycle_start(38)
-    assert channel.RESET_PROBE < channel.cycle_start(34) < channel.cycle_start(38) < channel.SIGNAL_PROBE
+    assert channel.TRANSFER_RISE + channel.PIXEL_EDGE < channel.cycle_start(38)
+    assert max(channel.RESET_AWAY + channel.RESET_SAMPLED) < channel.TRANSFER_FALL
+    assert channel.TRANSFER_RISE < min(channel.SIGNAL_AWAY + channel.SIGNAL_SAMPLED)
+
+
+def test_column_instants_avoid_cs():
+    # reset phase: Cs on the column in p1 (first half of the cycle); signal phase: in p2
+    for when, cycle in zip(channel.RESET_SAMPLED, channel.RESET_CYCLES):
+        assert 0 < when - channel.cycle_start(cycle) < channel.CLK5 / 2
+    for when, cycle in zip(channel.RESET_AWAY, channel.RESET_CYCLES):
+        assert channel.CLK5 / 2 < when - channel.cycle_start(cycle) < channel.CLK5
+    for when, cycle in zip(channel.SIGNAL_AWAY, channel.SIGNAL_CYCLES):
+        assert 0 < when - channel.cycle_start(cycle) < channel.CLK5 / 2
+    assert len(channel.RESET_AWAY) == len(channel.SIGNAL_AWAY) == 32
+
+
+def test_delivered_inputs_are_held_to_the_tolerances():
+    exact = {"reset": 1.4, "signal": 0.9}
+    assert channel.delivered_misses(exact, 1.4, 0.5) == []
+    assert channel.delivered_misses({"reset": 1.4009, "signal": 0.9009}, 1.4, 0.5) == []
+    assert len(channel.delivered_misses({"reset": 1.4011, "signal": 0.9011}, 1.4, 0.5)) == 1
+    assert len(channel.delivered_misses({"reset": 1.4, "signal": 0.89994}, 1.4, 0.5)) == 1
+    assert len(channel.delivered_misses({"reset": 1.4, "signal": 0.90006}, 1.4, 0.5)) == 1
+    assert len(channel.delivered_misses({"reset": 1.402, "signal": 0.9}, 1.4, 0.5)) == 2
 
 
 def test_waves_are_read_by_column():
@@ -53,9 +76,3 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("time clk5 decision\n1 2 3\n")
     with pytest.raises(Exception):
         channel.read_waves(path)
-
-
-def test_level_at_interpolates_and_fails_past_the_end():
-    assert channel.level_at([0.0, 1.0, 2.0], [0.0, 2.0, 4.0], 1.5) == pytest.approx(3.0)
-    with pytest.raises(ValueError):
-        channel.level_at([0.0, 1.0], [0.0, 1.0], 2.0)

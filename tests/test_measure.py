@@ -131,3 +131,26 @@ def test_capture_margin_takes_the_latest_decision():
 def test_capture_margin_fails_without_decisions():
     with pytest.raises(ValueError):
         measure.capture_margin([0.0], [500e-9], 50e-9, 100e-9)
+
+
+# phase means
+
+def test_mean_at_interpolates_a_ramp():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 2.0, 0.0]
+    assert measure.mean_at(times, values, [0.5]) == pytest.approx(0.5)
+    assert measure.mean_at(times, values, [0.5, 1.5, 3.0]) == pytest.approx((0.5 + 1.5 + 1.0) / 3)
+    assert measure.mean_at(times, values, [0.0, 4.0]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("times, values, instants", [
+    ([0.0, 1.0], [0.0, 1.0], [1.5]),
+    ([0.0, 1.0], [0.0, 1.0], [-0.1]),
+    ([0.0, 1.0], [0.0, 1.0], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], [0.5]),
+    ([1.0, 0.0], [0.0, 1.0], [0.5]),
+    ([0.0, 1.0], [0.0, float("nan")], [0.5]),
+])
+def test_mean_at_refuses_bad_input(times, values, instants):
+    with pytest.raises(ValueError):
+        measure.mean_at(times, values, instants)

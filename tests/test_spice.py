@@ -38,3 +38,9 @@ def test_check_fails_a_broken_run(text, code, tmp_path):
 
 def test_check_passes_a_clean_run(tmp_path):
     spice.check("gain_db = 78\nNote: Simulation executed from .control section", 0, tmp_path / "run.log")
+
+
+def test_progress_cycles_read_in_order():
+    text = "Note: x\nsequencer cycle 8 at 2010000\nnoise\nsequencer cycle 16 at 3610000\n sequencer cycle 24 at 1\n"
+    assert spice.progress_cycles(text) == [8, 16]
+    assert spice.progress_cycles("sequencer cycle x at 5\n") == []
