@@ -25,9 +25,12 @@ EDGE = 1.0
 # moved by 1 to 3 mV with the conversion's time steps; with 100 ns edges it agrees within 0.03 mV.
 PIXEL_EDGE = 100.0
 CLOCK_DELAY = 10.0
-START_RISE, START_FALL = 400.0, 700.0
-RESET_FALL, RESET_RISE = 20.0, 250.0
-TICK0 = 460.0
+# The pixel is held in reset from the operating point on, so the column starts at its reset level, and is
+# released only once the bias lines have recovered from the channel's first clock edges (about 1 us).
+# Released earlier, fd took a few mV more in the conversion than in the search deck.
+RESET_RELEASE = 1000.0
+START_RISE, START_FALL = 1400.0, 1700.0
+TICK0 = 1460.0
 CYCLES = 108
 
 # conversions: name, reset level at the column, share of full scale
@@ -83,6 +86,10 @@ def pulse_low(high, fall, rise, edge):
     return f"PWL(0 {high} {fall:g}n {high} {fall + edge:g}n 0 {rise:g}n 0 {rise + edge:g}n {high})"
 
 
+def release(high, rise, edge):
+    return f"PWL(0 0 {rise:g}n 0 {rise + edge:g}n {high})"
+
+
 def ramp_wave():
     """The shared ramp: parked at vth, then 128 levels, one a clk20 period, stepping on falling edges."""
     tick73 = TICK0 + (73 * 4) * CLK20
@@ -116,7 +123,7 @@ Rrefn vrefn_source vrefn 20
 Vrail rail 0 {rail:.6f}
 Vpd pd_source 0 {pd:.6f}
 Rpd pd_source pd 10k
-Vrstb rstb_source 0 {pulse_low(vdd, RESET_FALL, RESET_RISE, PIXEL_EDGE)}
+Vrstb rstb_source 0 {release(vdd, RESET_RELEASE, PIXEL_EDGE)}
 Rrstb rstb_source rstb 200
 Vtxb txb_source 0 {pulse_low(vdd, TRANSFER_FALL, TRANSFER_RISE, PIXEL_EDGE)}
 Rtxb txb_source txb 200

@@ -39,6 +39,7 @@ def test_transfer_pulse_sits_in_the_gap():
     assert channel.cycle_start(34) < channel.TRANSFER_FALL < channel.TRANSFER_RISE < channel.cycle_start(38)
     assert channel.TRANSFER_RISE + channel.PIXEL_EDGE < channel.cycle_start(38)
     assert max(channel.RESET_AWAY + channel.RESET_SAMPLED) < channel.TRANSFER_FALL
+    assert channel.RESET_RELEASE + channel.PIXEL_EDGE < channel.START_RISE < min(channel.RESET_AWAY)
     assert channel.TRANSFER_RISE < min(channel.SIGNAL_AWAY + channel.SIGNAL_SAMPLED)
 
 
