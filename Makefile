@@ -5,9 +5,9 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all rtl gmid sizes check-sizes convert channel test signoff check clean
+.PHONY: all rtl layout gmid sizes check-sizes convert channel test signoff check clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for d_cosim
 rtl: $(BUILD)/rtl/sequencer.vvp
@@ -15,6 +15,12 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# integrator and OTA layouts
+layout: $(BUILD)/layout/integrator.gds
+
+$(BUILD)/layout/integrator.gds: layout/integrator.py
+	$(PYTHON) layout/integrator.py --out $(BUILD)/layout
 
 # gm/ID tables and the sizes written from them
 gmid: $(BUILD)/gmid/tt_nmos.csv

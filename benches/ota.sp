@@ -19,7 +19,9 @@ Rcol cols col 20
 * DC gain: a bench servo shifts the output by vtarget - vcm and feeds it back through 1 GH,
 * which holds the output at vtarget in DC and leaves the loop open at 1 Hz, where
 * v(out)/v(inn) is the OTA's own gain at that output level
-Xgain vdda 0 vcm inn_gain out_gain vbn vbnc vbp vbpc ota
+Xgain vdda_gain 0 vcm inn_gain out_gain vbn vbnc vbp vbpc ota
+* supply current of this OTA alone; device names differ in an extracted netlist
+Vsupply_gain vdda vdda_gain 0
 Vtarget target 0 1.0
 Eservo servo vcm out_gain target 1
 Lservo servo inn_gain 1g
@@ -214,7 +216,7 @@ echo "gain_2v1_db = $least21"
 * power of one OTA with its output at vcm
 alter vtarget dc = 1.6
 op
-let supply = abs(@n.xgain.xm4.nsg13_hv_pmos[ids]) + abs(@n.xgain.xm5.nsg13_hv_pmos[ids])
+let supply = abs(i(vsupply_gain))
 let power = supply*v(vdda)/1u
 echo "power_uw = $&power"
 .endc

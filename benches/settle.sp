@@ -139,6 +139,15 @@ if last < 0 or band < 0.1m or abs(drift - after) > 0.5*band
 end
 let up_ns = (last - from)/1n
 let up_mv = (after - before)/1m
+let peak = -1
+let trough = -1
+meas tran peak max v(vinta) from=$&from to=$&to
+meas tran trough min v(vinta) from=$&from to=$&to
+if after > before
+  let up_over = 100*(peak - after)/(after - before)
+else
+  let up_over = 100*(trough - after)/(after - before)
+end
 
 * vcm down
 let from = 600n
@@ -160,6 +169,15 @@ if last < 0 or band < 0.1m or abs(drift - after) > 0.5*band
 end
 let down_ns = (last - from)/1n
 let down_mv = (after - before)/1m
+let peak = -1
+let trough = -1
+meas tran peak max v(vinta) from=$&from to=$&to
+meas tran trough min v(vinta) from=$&from to=$&to
+if after > before
+  let down_over = 100*(peak - after)/(after - before)
+else
+  let down_over = 100*(trough - after)/(after - before)
+end
 
 * column through Cs in p2
 let from = 1005n
@@ -181,6 +199,15 @@ if last < 0 or band < 0.1m or abs(drift - after) > 0.5*band
 end
 let column_ns = (last - from)/1n
 let column_mv = (after - before)/1m
+let peak = -1
+let trough = -1
+meas tran peak max v(vintb) from=$&from to=$&to
+meas tran trough min v(vintb) from=$&from to=$&to
+if after > before
+  let column_over = 100*(peak - after)/(after - before)
+else
+  let column_over = 100*(trough - after)/(after - before)
+end
 
 let settle = max(up_ns, down_ns)
 echo "settle_ns = $&settle"
@@ -189,6 +216,14 @@ echo "settle_down_ns = $&down_ns"
 echo "column_ns = $&column_ns"
 echo "step_vcm_mv = $&up_mv"
 echo "step_column_mv = $&column_mv"
+
+* overshoot past the final value, in percent of the step; with the sampling load on vint
+* it shows the closed loop's phase margin
+let overshoot = max(up_over, down_over)
+echo "overshoot_pct = $&overshoot"
+echo "overshoot_up_pct = $&up_over"
+echo "overshoot_down_pct = $&down_over"
+echo "overshoot_column_pct = $&column_over"
 .endc
 
 .end

@@ -32,8 +32,4 @@ XMTCP top stcmb vcm vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; to vcm
 XMTSN top stsum sum vss sg13_hv_nmos w=4u l=0.45u ng=1 ; to summing node
 XMTSP top stsumb sum vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; to summing node
 
-* wiring
-CWSUM sum vss 20f ; summing node across the array
-CWINT vint vss 30f ; output run to the comparator
-
 .ends integrator
