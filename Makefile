@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all rtl layout gmid sizes check-sizes convert channel test signoff check clean
+.PHONY: all rtl layout picture gmid sizes check-sizes convert channel test signoff check clean
 
 all: rtl layout
 
@@ -21,6 +21,10 @@ layout: $(BUILD)/layout/integrator.gds
 
 $(BUILD)/layout/integrator.gds: layout/integrator.py
 	$(PYTHON) layout/integrator.py --out $(BUILD)/layout
+
+# picture of the layout for the documents, committed
+picture: $(BUILD)/layout/integrator.gds layout/render.py
+	klayout -zz -rd gds=$(BUILD)/layout/integrator.gds -rd png=doc/integrator_layout.png -r layout/render.py
 
 # gm/ID tables and the sizes written from them
 gmid: $(BUILD)/gmid/tt_nmos.csv

@@ -325,11 +325,11 @@ def ota_cell():
     return cell, xs, top
 
 
-def switch_block(block, x0, ntype):
+def switch_block(block, x0, base, ntype):
     """Transmission-gate halves of the integrator and the reference subtractor, one row."""
     cell = block.cell
     suffix = "b" if ntype else ""
-    y = 3.0
+    y = base + 3.0
     segments = [
         (6.0, ["col", "scol", "bottom", "scol", "col"]),
         (6.0, ["vrefp", "sref", "bottom", "sref", "vrefp"]),
@@ -357,14 +357,14 @@ def switch_block(block, x0, ntype):
             downs.append((net, g0, gy))
         x += (len(sequence) - 1) // 2 * (0.38 + SWITCH_L) + 0.3 + 1.5
     width = x - x0
-    block.tap(x0, x0 + width, 0.2, "vdda" if ntype else "vss", ntype)
-    ups.append(("vdda" if ntype else "vss", x0 + width - 0.6, 0.7))
+    block.tap(x0, x0 + width, base + 0.2, "vdda" if ntype else "vss", ntype)
+    ups.append(("vdda" if ntype else "vss", x0 + width - 0.6, base + 0.7))
     if ntype:
-        rect(cell, NWELL, x0 - 1.0, -0.6, x0 + width + 1.0, y + 6.0 + 1.4)
-        rect(cell, TGO, x0 - 1.0, -0.6, x0 + width + 1.0, y + 6.0 + 1.4)
+        rect(cell, NWELL, x0 - 1.0, base - 0.6, x0 + width + 1.0, y + 6.0 + 1.4)
+        rect(cell, TGO, x0 - 1.0, base - 0.6, x0 + width + 1.0, y + 6.0 + 1.4)
         rect(cell, PSD, x0 - 0.3, y - 0.8, x0 + width + 0.3, y + 6.0 + 0.4)
     else:
-        rect(cell, TGO, x0 - 1.0, -0.6, x0 + width + 1.0, y + 6.0 + 1.4)
+        rect(cell, TGO, x0 - 1.0, base - 0.6, x0 + width + 1.0, y + 6.0 + 1.4)
     return ups, downs, x0 + width
 
 
@@ -375,10 +375,11 @@ def integrator_cell(ota):
     ota_cell_, columns, ota_top = ota
     cell.add(gdstk.Reference(ota_cell_, (0, 0)))
 
-    # switches
-    n_ups, n_downs, n_end = switch_block(block, 62.0, False)
-    p_ups, p_downs, p_end = switch_block(block, n_end + 4.0, True)
-    switch_top = 3.0 + 6.0 + 1.4
+    # switches, just under the bus to keep the summing node short
+    base = ota_top - 10.4
+    n_ups, n_downs, n_end = switch_block(block, 62.0, base, False)
+    p_ups, p_downs, p_end = switch_block(block, n_end + 4.0, base, True)
+    switch_top = base + 3.0 + 6.0 + 1.4
 
     # bus
     nets = ["vss", "vdda", "vint", "sum", "vcm", "top", "bottom", "xref_top", "xref_bottom",
@@ -402,7 +403,7 @@ def integrator_cell(ota):
         via(cell, 3, x, rows[net])
         reach[net].append(x)
     for net, x, y in n_downs + p_downs:
-        block.vertical(net, x, y, -1.0)
+        block.vertical(net, x, y, base - 1.0)
 
     # capacitor row: dummy, Ci x 4, Cs, Cr, Ci x 4, dummy
     order = ["dummy"] + ["ci"] * 4 + ["cs", "cr"] + ["ci"] * 4 + ["dummy"]
@@ -437,7 +438,7 @@ def integrator_cell(ota):
         rect(cell, METAL[3], x - 0.15, ota_top - 0.6, x + 0.15, ota_top + 0.2)
         label(cell, 3, port, x, ota_top - 0.2)
     for net, x, y in n_downs + p_downs:
-        label(cell, 3, net, x, -1.0)
+        label(cell, 3, net, x, base - 1.0)
     return cell
 
 
