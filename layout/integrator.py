@@ -206,39 +206,40 @@ def ota_cell():
     cell = gdstk.Cell("ota")
     block = Block(cell)
     A, B = "A", "B"
+    gate = {"mirror": "mirror", "ncascode": "vbnc", "tail": "vbn", "pcascode": "vbpc", "source": "vbp"}
 
     # nmos mirror M10/M11, common-centroid in pairs of fingers
     y = 2.5
     block.tap(0, 56.0, y - 2.4, "vss", False)
     seq = []
     for device, drain in ((A, "na"), (B, "nb"), (B, "nb"), (A, "na")):
-        seq += ["vss", "mirror", drain, "mirror"]
+        seq += ["vss", gate["mirror"], drain, gate["mirror"]]
     stripes, gates = block.mos(0.8, y, 10.05, 3.0, seq + ["vss"])
     block.sd_tracks(stripes, y, 10.05, ["vss", "na", "nb"], 0.75)
-    mirror_strap = block.straps(gates)["mirror"]
+    mirror_strap = block.straps(gates)[gate["mirror"]]
     row1 = (y, y + 10.05)
 
     # nmos cascodes M8/M9
     y = row1[1] + 3.4
     block.tap(0, 56.0, y - 2.4, "vss", False)
-    s1, g1 = block.mos(0.8, y, 11.675, 2.0, ["mirror", "vbnc", "na", "vbnc", "mirror"])
-    s2, g2 = block.mos(0.8 + 2 * 2.38 + 0.3 + 1.0, y, 11.675, 2.0,
-                       ["out", "vbnc", "nb", "vbnc", "out", "vbnc", "nb", "vbnc", "out"])
-    s3, g3 = block.mos(0.8 + 6 * 2.38 + 0.6 + 2.0, y, 11.675, 2.0, ["mirror", "vbnc", "na", "vbnc", "mirror"])
+    g = gate["ncascode"]
+    s1, g1 = block.mos(0.8, y, 11.675, 2.0, ["mirror", g, "na", g, "mirror"])
+    s2, g2 = block.mos(0.8 + 2 * 2.38 + 0.3 + 1.0, y, 11.675, 2.0, ["out", g, "nb", g, "out", g, "nb", g, "out"])
+    s3, g3 = block.mos(0.8 + 6 * 2.38 + 0.6 + 2.0, y, 11.675, 2.0, ["mirror", g, "na", g, "mirror"])
     block.sd_tracks(s1 + s2 + s3, y, 11.675, ["mirror", "na", "nb", "out"], 0.75)
-    vbnc_strap = block.straps(g1 + g2 + g3)["vbnc"]
+    ncascode_strap = block.straps(g1 + g2 + g3)[g]
     row2 = (y, y + 11.675)
 
     # input pair M1/M2 (ABBA, half-width fingers) and tail M3
     y = row2[1] + 3.4
     block.tap(0, 56.0, y - 2.4, "vss", False)
     seq, heads = [], []
-    for gate, drain in (("inp", "fa"), ("inn", "fb"), ("inn", "fb"), ("inp", "fa")):
-        seq += ["tail", gate, drain, gate]
-        heads += ["b" if gate == "inp" else "t"] * 2
+    for pair, drain in (("inp", "fa"), ("inn", "fb"), ("inn", "fb"), ("inp", "fa")):
+        seq += ["tail", pair, drain, pair]
+        heads += ["b" if pair == "inp" else "t"] * 2
     s1, g1 = block.mos(0.8, y, 8.8, 1.0, seq + ["tail"], heads)
     s2, g2 = block.mos(0.8 + 8 * 1.38 + 0.3 + 1.5, y, 12.0, 2.0,
-                       ["vss", "vbn", "tail", "vbn", "vss", "vbn", "tail", "vbn", "vss"])
+                       ["vss", gate["tail"], "tail", gate["tail"], "vss", gate["tail"], "tail", gate["tail"], "vss"])
     block.sd_tracks(s1 + s2, y, 8.8, ["tail", "fa", "fb", "vss"], 0.75)
     pair_straps = block.straps(g1 + g2)
     row3 = (y, y + 12.0)
@@ -246,12 +247,12 @@ def ota_cell():
     # pmos cascodes M6/M7
     y = row3[1] + 6.0
     block.tap(0, 56.0, y - 2.6, "vdda", True)
-    s1, g1 = block.mos(0.8, y, 10.175, 0.6, ["mirror", "vbpc", "fa", "vbpc", "mirror"])
-    s2, g2 = block.mos(0.8 + 2 * 0.98 + 0.3 + 1.0, y, 10.175, 0.6,
-                       ["out", "vbpc", "fb", "vbpc", "out", "vbpc", "fb", "vbpc", "out"])
-    s3, g3 = block.mos(0.8 + 6 * 0.98 + 0.6 + 2.0, y, 10.175, 0.6, ["mirror", "vbpc", "fa", "vbpc", "mirror"])
+    g = gate["pcascode"]
+    s1, g1 = block.mos(0.8, y, 10.175, 0.6, ["mirror", g, "fa", g, "mirror"])
+    s2, g2 = block.mos(0.8 + 2 * 0.98 + 0.3 + 1.0, y, 10.175, 0.6, ["out", g, "fb", g, "out", g, "fb", g, "out"])
+    s3, g3 = block.mos(0.8 + 6 * 0.98 + 0.6 + 2.0, y, 10.175, 0.6, ["mirror", g, "fa", g, "mirror"])
     block.sd_tracks(s1 + s2 + s3, y, 10.175, ["mirror", "fa", "fb", "out"], 0.75)
-    vbpc_strap = block.straps(g1 + g2 + g3)["vbpc"]
+    pcascode_strap = block.straps(g1 + g2 + g3)[g]
     row4 = (y, y + 10.175)
 
     # fold sources M4/M5
@@ -259,10 +260,10 @@ def ota_cell():
     block.tap(0, 56.0, y - 2.6, "vdda", True)
     seq = []
     for drain in ("fa", "fb", "fb", "fa", "fa", "fb", "fb", "fa"):
-        seq += ["vdda", "vbp", drain, "vbp"]
+        seq += ["vdda", gate["source"], drain, gate["source"]]
     stripes, gates = block.mos(0.8, y, 19.5, 2.0, seq + ["vdda"])
     block.sd_tracks(stripes, y, 19.5, ["vdda", "fa", "fb"], 0.75)
-    vbp_strap = block.straps(gates)["vbp"]
+    source_strap = block.straps(gates)[gate["source"]]
     row5 = (y, y + 19.5)
     block.tap(0, 56.0, row5[1] + 1.6, "vdda", True)
     top = row5[1] + 4.2
@@ -284,32 +285,28 @@ def ota_cell():
     columns = ["vss", "na", "nb", "mirror", "vbnc", "out", "fa", "fb", "inp", "inn", "vbn",
                "vbpc", "vdda", "vbp"]
     xs = {net: 1.2 + 0.6 * index for index, net in enumerate(columns)}
-    block.gate_drop("mirror", xs["mirror"], mirror_strap[2])
-    block.gate_drop("vbnc", xs["vbnc"], vbnc_strap[2])
+    for key, strap in (("mirror", mirror_strap), ("ncascode", ncascode_strap), ("pcascode", pcascode_strap),
+                       ("source", source_strap)):
+        block.gate_drop(gate[key], xs[gate[key]], strap[2])
     block.gate_drop("inp", xs["inp"], pair_straps["inp"][2])
     block.gate_drop("inn", xs["inn"], pair_straps["inn"][2])
-    block.gate_drop("vbpc", xs["vbpc"], vbpc_strap[2])
-    block.gate_drop("vbp", xs["vbp"], vbp_strap[2])
-    vbn_x = pair_straps["vbn"][0]
-    block.gate_drop("vbn", vbn_x, pair_straps["vbn"][2])
+    tail_x, _, tail_y = pair_straps[gate["tail"]]
+    block.gate_drop(gate["tail"], tail_x, tail_y)
     ports = {"vss", "out", "inp", "inn", "vbn", "vbnc", "vbp", "vbpc", "vdda"}
     spans = {}
     for name, t0, t1, ty in block.tracks:
         low, high = spans.get(name, (ty, ty))
         spans[name] = (min(low, ty), max(high, ty))
     for net in columns:
-        low, high = spans[net]
-        x = xs[net]
-        if net == "vbn":
-            continue
-        block.vertical(net, x, low, top if net in ports else high)
-    # vbn leaves the tail's strap on its own column
-    low, _ = spans["vbn"]
-    block.vertical("vbn", vbn_x, low, row3[1] + 1.0)
-    wire(cell, 4, vbn_x, row3[1] + 1.0, xs["vbn"], row3[1] + 1.0, 0.4)
-    via(cell, 3, vbn_x, row3[1] + 1.0)
-    via(cell, 3, xs["vbn"], row3[1] + 1.0)
-    block.vertical("vbn", xs["vbn"], row3[1] + 1.0, top)
+        low, high = spans.get(net, (top - 1.0, top))
+        block.vertical(net, xs[net], low, top if net in ports else high)
+
+    # the tail's gates are out of reach of the columns, so they join theirs on Metal4
+    jog = row3[1] + 1.0
+    block.vertical(gate["tail"], tail_x, tail_y, jog)
+    wire(cell, 4, tail_x, jog, xs[gate["tail"]], jog, 0.4)
+    via(cell, 3, tail_x, jog)
+    via(cell, 3, xs[gate["tail"]], jog)
 
     # Cc plates to out and vss on Metal4 under the capacitor
     for net, x, yv in plates:
