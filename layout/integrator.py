@@ -177,10 +177,9 @@ def mim(cell, x0, y0, side):
     top = first - 0.42
     end = first + (count - 1) * 1.26 + 0.42 + 0.42
     rect(cell, METAL[6], x0 + top, y0 + top, x0 + end, y0 + end)
-    return x0 + top, x0 + end
 
 
-def mim_taps(block, x0, y0, side, top_net, bottom_net, top_x, bottom_x, down_to):
+def mim_taps(block, y0, top_net, bottom_net, top_x, bottom_x):
     """Top and bottom plate tabs at the lower edge of a MIM, brought down to Metal3."""
     cell = block.cell
     # top plate: TopMetal1 tab to a TopVia1 clear of the bottom plate
@@ -205,14 +204,13 @@ def ota_cell():
     """Folded-cascode OTA: nmos rows below, pmos rows above, Cc to the right."""
     cell = gdstk.Cell("ota")
     block = Block(cell)
-    A, B = "A", "B"
     gate = {"mirror": "mirror", "ncascode": "vbnc", "tail": "vbn", "pcascode": "vbpc", "source": "vbp"}
 
     # nmos mirror M10/M11, common-centroid in pairs of fingers
     y = 2.5
     block.tap(0, 56.0, y - 2.4, "vss", False)
     seq = []
-    for device, drain in ((A, "na"), (B, "nb"), (B, "nb"), (A, "na")):
+    for drain in ("na", "nb", "nb", "na"):
         seq += ["vss", gate["mirror"], drain, gate["mirror"]]
     stripes, gates = block.mos(0.8, y, 10.05, 3.0, seq + ["vss"])
     block.sd_tracks(stripes, y, 10.05, ["vss", "na", "nb"], 0.75)
@@ -278,7 +276,7 @@ def ota_cell():
 
     # Cc, top plate on out
     cc_x, cc_y = 36.0, 3.0
-    plates = mim_taps(block, cc_x, cc_y + 3.0, CC_SIDE, "out", "vss", cc_x + 3.0, cc_x + 8.0, None)
+    plates = mim_taps(block, cc_y + 3.0, "out", "vss", cc_x + 3.0, cc_x + 8.0)
     mim(cell, cc_x, cc_y + 3.0, CC_SIDE)
 
     # Metal3 columns, one for each net, at the left where every row reaches
@@ -369,8 +367,8 @@ def integrator_cell(ota):
     """OTA, switches and the capacitor row, joined by a Metal4 bus."""
     cell = gdstk.Cell("integrator")
     block = Block(cell)
-    ota_cell_, columns, ota_top = ota
-    cell.add(gdstk.Reference(ota_cell_, (0, 0)))
+    ota_layout, columns, ota_top = ota
+    cell.add(gdstk.Reference(ota_layout, (0, 0)))
 
     # switches, just under the bus to keep the summing node short
     base = ota_top - 10.4
@@ -416,7 +414,7 @@ def integrator_cell(ota):
         top_x = free[0]
         bottom_x = next(x for x in free if x > top_x + 2.2)
         top_net, bottom_net = plates[kind]
-        for net, x, yv in mim_taps(block, x0, cap_y, UNIT, top_net, bottom_net, top_x, bottom_x, None):
+        for net, x, yv in mim_taps(block, cap_y, top_net, bottom_net, top_x, bottom_x):
             block.vertical(net, x, yv, rows[net])
             via(cell, 3, x, rows[net])
             reach[net].append(x)
