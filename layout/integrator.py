@@ -17,6 +17,7 @@ PIN_TYPE = 2
 
 # switch and capacitor sizes, from the schematics
 UNIT = 16.3
+WIDTH = 63.0
 CC_SIDE = 19.9
 SWITCH_L = 0.45
 
@@ -57,9 +58,13 @@ class Block:
         self.cell = cell
         self.tracks = []    # (net, x0, x1, y) on Metal2
         self.verticals = []  # (net, x, y0, y1) on Metal3
+        self.dummies = []   # (net, x, y) of the gate contacts of dummy fingers
 
     def mos(self, x0, y0, width, length, sequence, heads=None):
-        """Fingers in one diffusion: sequence alternates source/drain nets and gate nets."""
+        """Fingers in one diffusion: sequence alternates source/drain nets and gate nets.
+
+        A gate named ~NET is a dummy finger whose gate is tied to NET.
+        """
         cell = self.cell
         fingers = (len(sequence) - 1) // 2
         pitch = 0.38 + length
@@ -84,11 +89,22 @@ class Block:
                 rect(cell, GATPOLY, left, y0 - 0.18, left + length, y0 + width + 0.52)
                 yc = y0 + width + 0.37
             rect(cell, CONT, x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
-            gates.append((sequence[2 * index + 1], x, side, yc))
+            name = sequence[2 * index + 1]
+            if name.startswith("~"):
+                self.dummies.append((name[1:], x, yc))
+            else:
+                gates.append((name, x, side, yc))
         return stripes, gates
 
-    def straps(self, gates):
-        """Metal1 strap for each gate net and side; returns {net: (x0, x1, y)}."""
+    def tie_dummies(self, y):
+        """Metal1 from each dummy gate not yet tied to the tap whose centre line is at y."""
+        for net, x, yc in self.dummies:
+            rect(self.cell, METAL[1], x - 0.25, yc - 0.13, x + 0.25, yc + 0.13)
+            rect(self.cell, METAL[1], x - 0.15, min(yc, y), x + 0.15, max(yc, y))
+        self.dummies = []
+
+    def straps(self, gates, left=None):
+        """Metal1 strap for each gate net and side, optionally reaching left; returns {net: (x0, x1, y)}."""
         found = {}
         for net, x, side, yc in gates:
             x0, x1, _ = found.get((net, side), (x, x, yc))
@@ -97,6 +113,8 @@ class Block:
         for (net, side), (x0, x1, yc) in found.items():
             for other, x, other_side, _ in gates:
                 assert other == net or other_side != side or not x0 - 0.5 < x < x1 + 0.5, (net, other)
+            if left is not None:
+                x0 = left + 0.25
             rect(self.cell, METAL[1], x0 - 0.25, yc - 0.13, x1 + 0.25, yc + 0.13)
             result[net] = (x0, x1, yc)
         return result
@@ -206,20 +224,22 @@ def ota_cell():
     block = Block(cell)
     gate = {"mirror": "mirror", "ncascode": "vbnc", "tail": "vbn", "pcascode": "vbpc", "source": "vbp"}
 
-    # nmos mirror M10/M11, common-centroid in pairs of fingers
+    # nmos mirror M10/M11, common-centroid in pairs of fingers, a dummy at each end
     y = 2.5
-    block.tap(0, 56.0, y - 2.4, "vss", False)
-    seq = []
+    block.tap(0, WIDTH, y - 2.4, "vss", False)
+    seq = ["vss", "~vss"]
     for drain in ("na", "nb", "nb", "na"):
         seq += ["vss", gate["mirror"], drain, gate["mirror"]]
-    stripes, gates = block.mos(0.8, y, 10.05, 3.0, seq + ["vss"])
+    seq += ["vss", "~vss", "vss"]
+    stripes, gates = block.mos(0.8, y, 10.05, 3.0, seq, ["t"] + ["b"] * 16 + ["t"])
     block.sd_tracks(stripes, y, 10.05, ["vss", "na", "nb"], 0.75)
-    mirror_strap = block.straps(gates)[gate["mirror"]]
+    mirror_strap = block.straps(gates, 0.75)[gate["mirror"]]
     row1 = (y, y + 10.05)
 
     # nmos cascodes M8/M9
     y = row1[1] + 3.4
-    block.tap(0, 56.0, y - 2.4, "vss", False)
+    block.tap(0, WIDTH, y - 2.4, "vss", False)
+    block.tie_dummies(y - 1.9)
     g = gate["ncascode"]
     s1, g1 = block.mos(0.8, y, 11.675, 2.0, ["mirror", g, "na", g, "mirror"])
     s2, g2 = block.mos(0.8 + 2 * 2.38 + 0.3 + 1.0, y, 11.675, 2.0, ["out", g, "nb", g, "out", g, "nb", g, "out"])
@@ -228,23 +248,27 @@ def ota_cell():
     ncascode_strap = block.straps(g1 + g2 + g3)[g]
     row2 = (y, y + 11.675)
 
-    # input pair M1/M2 (ABBA, half-width fingers) and tail M3
+    # input pair M1/M2 (ABBA, half-width fingers, a dummy at each end) and tail M3
     y = row2[1] + 3.4
-    block.tap(0, 56.0, y - 2.4, "vss", False)
+    block.tap(0, WIDTH, y - 2.4, "vss", False)
+    # The dummies stand apart, since a finger between tail nodes would be a device of its own.
+    d1, _ = block.mos(0.8, y, 8.8, 1.0, ["vss", "~vss", "vss"])
     seq, heads = [], []
     for pair, drain in (("inp", "fa"), ("inn", "fb"), ("inn", "fb"), ("inp", "fa")):
         seq += ["tail", pair, drain, pair]
         heads += ["b" if pair == "inp" else "t"] * 2
-    s1, g1 = block.mos(0.8, y, 8.8, 1.0, seq + ["tail"], heads)
-    s2, g2 = block.mos(0.8 + 8 * 1.38 + 0.3 + 1.5, y, 12.0, 2.0,
+    s1, g1 = block.mos(3.08, y, 8.8, 1.0, seq + ["tail"], heads)
+    d2, _ = block.mos(3.08 + 8 * 1.38 + 0.3 + 0.6, y, 8.8, 1.0, ["vss", "~vss", "vss"])
+    block.tie_dummies(y - 1.9)
+    s2, g2 = block.mos(3.08 + 9 * 1.38 + 0.6 + 0.6 + 1.5, y, 12.0, 2.0,
                        ["vss", gate["tail"], "tail", gate["tail"], "vss", gate["tail"], "tail", gate["tail"], "vss"])
-    block.sd_tracks(s1 + s2, y, 8.8, ["tail", "fa", "fb", "vss"], 0.75)
+    block.sd_tracks(d1 + s1 + d2 + s2, y, 8.8, ["tail", "fa", "fb", "vss"], 0.75)
     pair_straps = block.straps(g1 + g2)
     row3 = (y, y + 12.0)
 
     # pmos cascodes M6/M7
     y = row3[1] + 6.0
-    block.tap(0, 56.0, y - 2.6, "vdda", True)
+    block.tap(0, WIDTH, y - 2.6, "vdda", True)
     g = gate["pcascode"]
     s1, g1 = block.mos(0.8, y, 10.175, 0.6, ["mirror", g, "fa", g, "mirror"])
     s2, g2 = block.mos(0.8 + 2 * 0.98 + 0.3 + 1.0, y, 10.175, 0.6, ["out", g, "fb", g, "out", g, "fb", g, "out"])
@@ -253,26 +277,28 @@ def ota_cell():
     pcascode_strap = block.straps(g1 + g2 + g3)[g]
     row4 = (y, y + 10.175)
 
-    # fold sources M4/M5
+    # fold sources M4/M5, a dummy at each end
     y = row4[1] + 3.6
-    block.tap(0, 56.0, y - 2.6, "vdda", True)
-    seq = []
+    block.tap(0, WIDTH, y - 2.6, "vdda", True)
+    seq = ["vdda", "~vdda"]
     for drain in ("fa", "fb", "fb", "fa", "fa", "fb", "fb", "fa"):
         seq += ["vdda", gate["source"], drain, gate["source"]]
-    stripes, gates = block.mos(0.8, y, 19.5, 2.0, seq + ["vdda"])
+    seq += ["vdda", "~vdda", "vdda"]
+    stripes, gates = block.mos(0.8, y, 19.5, 2.0, seq, ["t"] + ["b"] * 16 + ["t"])
     block.sd_tracks(stripes, y, 19.5, ["vdda", "fa", "fb"], 0.75)
     source_strap = block.straps(gates)[gate["source"]]
     row5 = (y, y + 19.5)
-    block.tap(0, 56.0, row5[1] + 1.6, "vdda", True)
+    block.tap(0, WIDTH, row5[1] + 1.6, "vdda", True)
+    block.tie_dummies(row5[1] + 2.1)
     top = row5[1] + 4.2
 
     # implants, wells and thick oxide
-    rect(cell, TGO, -1.0, -1.0, 57.0, row3[1] + 1.5)
-    well = (-1.0, row4[0] - 3.6, 57.0, row5[1] + 3.4)
+    rect(cell, TGO, -1.0, -1.0, WIDTH + 1.0, row3[1] + 1.5)
+    well = (-1.0, row4[0] - 3.6, WIDTH + 1.0, row5[1] + 3.4)
     rect(cell, NWELL, *well)
     rect(cell, TGO, *well)
     rect(cell, PSD, 0.5, row4[0] - 0.8, 12.0, row4[1] + 0.4)
-    rect(cell, PSD, 0.5, row5[0] - 0.8, 40.0, row5[1] + 0.4)
+    rect(cell, PSD, 0.5, row5[0] - 0.8, 45.0, row5[1] + 0.8)
 
     # Cc, top plate on out
     cc_x, cc_y = 36.0, 3.0
@@ -372,7 +398,7 @@ def integrator_cell(ota):
 
     # switches, just under the bus to keep the summing node short
     base = ota_top - 10.4
-    n_ups, n_downs, n_end = switch_block(block, 62.0, base, False)
+    n_ups, n_downs, n_end = switch_block(block, WIDTH + 6.0, base, False)
     p_ups, p_downs, p_end = switch_block(block, n_end + 4.0, base, True)
     switch_top = base + 3.0 + 6.0 + 1.4
 
