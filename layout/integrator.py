@@ -17,9 +17,11 @@ PIN_TYPE = 2
 
 # switch and capacitor sizes, from the schematics
 UNIT = 16.3
-WIDTH = 63.0
 CC_SIDE = 19.9
 SWITCH_L = 0.45
+
+# width of the OTA's rows and ties
+WIDTH = 63.0
 
 
 def snap(value):
@@ -399,7 +401,7 @@ def integrator_cell(ota):
     # switches, just under the bus to keep the summing node short
     base = ota_top - 10.4
     n_ups, n_downs, n_end = switch_block(block, WIDTH + 6.0, base, False)
-    p_ups, p_downs, p_end = switch_block(block, n_end + 4.0, base, True)
+    p_ups, p_downs, _ = switch_block(block, n_end + 4.0, base, True)
     switch_top = base + 3.0 + 6.0 + 1.4
 
     # bus
