@@ -405,7 +405,7 @@ def integrator_cell(ota):
     switch_top = base + 3.0 + 6.0 + 1.4
 
     # bus
-    nets = ["vss", "vdda", "vint", "sum", "vcm", "top", "bottom", "xref_top", "xref_bottom",
+    nets = ["vint", "vss", "sum", "vdda", "vcm", "top", "bottom", "xref_top", "xref_bottom",
             "vrefp", "vrefn", "col"]
     bus_low = max(ota_top, switch_top) + 1.2
     rows = {net: bus_low + 1.1 * index for index, net in enumerate(nets)}
