@@ -5,9 +5,9 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all deps rtl gmid sizes check-sizes convert channel exact test signoff check crossed clean
+.PHONY: all deps rtl layout picture gmid sizes check-sizes convert channel exact test signoff check crossed clean
 
-all: rtl
+all: rtl layout
 
 # Python packages of the benches, sizing scripts and tests
 deps:
@@ -19,6 +19,16 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# integrator and OTA layouts
+layout: $(BUILD)/layout/integrator.gds
+
+$(BUILD)/layout/integrator.gds: layout/integrator.py
+	$(PYTHON) layout/integrator.py --out $(BUILD)/layout
+
+# picture of the layout for the documents, committed
+picture: $(BUILD)/layout/integrator.gds layout/render.py
+	klayout -zz -rd gds=$(BUILD)/layout/integrator.gds -rd png=doc/integrator_layout.png -r layout/render.py
 
 # gm/ID tables and the sizes written from them
 gmid: $(BUILD)/gmid/tt_nmos.csv
