@@ -170,6 +170,8 @@ def stdcells():
 def search_deck(corner, corner_name, rail, pd):
     probes = "\n".join(f"meas tran reset{index} find v(col) at={when:g}n" for index, when in enumerate(RESET_AWAY))
     probes += "\n" + "\n".join(f"meas tran signal{index} find v(col) at={when:g}n" for index, when in enumerate(SIGNAL_AWAY))
+    probes += "\n" + "\n".join(f"meas tran fd_reset{index} find v(fd) at={when:g}n" for index, when in enumerate(RESET_AWAY))
+    probes += "\n" + "\n".join(f"meas tran fd_signal{index} find v(fd) at={when:g}n" for index, when in enumerate(SIGNAL_AWAY))
     return f"""pixel and column level search
 {header_lines(corner_name, ['bias', 'column'])}
 .include {ROOT / 'benches' / 'pixel.spice'}
@@ -179,7 +181,7 @@ def search_deck(corner, corner_name, rail, pd):
 Xbias vdda 0 vbn vbnc vbp vbpc bias
 Xcolumn vdda 0 fd rsb col vbn vbnc column
 .control
-save col
+save col fd
 tran 1n {SIGNAL_AWAY[-1] + 10:g}n 0 2n
 {probes}
 .endc
@@ -200,14 +202,16 @@ class Search:
         text, _ = spice.run(search_deck(self.corner, self.corner_name, rail, pd), self.folder, f"search{self.runs}")
         found = spice.values(text)
         means = []
-        for phase, count in (("reset", len(RESET_AWAY)), ("signal", len(SIGNAL_AWAY))):
+        for phase, count in (("reset", len(RESET_AWAY)), ("signal", len(SIGNAL_AWAY)),
+                             ("fd_reset", len(RESET_AWAY)), ("fd_signal", len(SIGNAL_AWAY))):
             missing = [index for index in range(count) if f"{phase}{index}" not in found]
             if missing:
                 raise spice.SimulationError(f"the search run {self.runs} printed no {phase} level at {missing}")
             means.append(sum(found[f"{phase}{index}"] for index in range(count)) / count)
         print(f"# {self.name}: search run {self.runs}, reset {means[0]:.6f} V, difference "
               f"{means[0] - means[1]:.6f} V", flush=True)
-        return tuple(means)
+        self.fd = tuple(means[2:])
+        return tuple(means[:2])
 
     def find(self, reset, difference):
         """The fd leakage through the transfer gate depends on pd, so rail and pd are searched in turn."""
@@ -224,7 +228,7 @@ class Search:
             pd, _ = measure.secant(spread, difference, guess, guess - 0.02, SEARCH_TOLERANCE, SEARCH_STEPS)
             col_reset, col_signal = self.levels(rail, pd)
             if abs(col_reset - reset) <= SEARCH_TOLERANCE and abs(col_reset - col_signal - difference) <= SEARCH_TOLERANCE:
-                return rail, pd, col_reset, col_signal
+                return rail, pd, col_reset, col_signal, *self.fd
         raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
 
 
@@ -265,26 +269,29 @@ aresults [{' '.join(f'q{index}' for index in range(7, 27))}] [{analog}] to_analo
 {loads}
 
 .control
-save clk5 decision col xchannel.vint ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
+save clk5 decision col xchannel.vint fd ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
 tran 1n {END:g}n 0 {MAX_STEP[accuracy]:g}n
 meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
 meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
 {reads}
-wrdata waves.txt v(clk5) v(decision) v(col) v(xchannel.vint)
+wrdata waves.txt v(clk5) v(decision) v(col) v(xchannel.vint) v(fd)
 .endc
 .end
 """
 
 
-def read_waves(path):
-    columns = [[] for _ in range(5)]
+def read_waves(path, signals=5):
+    """Time and SIGNALS vectors from wrdata's output, which repeats the time before every vector."""
+    columns = [[] for _ in range(signals + 1)]
     for line in Path(path).read_text().split("\n"):
         words = line.split()
-        if len(words) != 8:
+        if not words:
             continue
+        if len(words) != 2 * signals:
+            raise spice.SimulationError(f"{path}: a line of {len(words)} words, not {2 * signals}")
         values = [float(word) for word in words]
         columns[0].append(values[0])
-        for index in range(4):
+        for index in range(signals):
             columns[index + 1].append(values[2 * index + 1])
     if not columns[0]:
         raise spice.SimulationError(f"{path} holds no waveform")
@@ -327,13 +334,13 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     coarse = measure.bits_to_int(bits[14:20], vddd)
     power = -(corner["vdd"] * found["idda"] + vddd * found["iddd"]) * 1e3
 
-    times, clock, decision, column, vint = read_waves(folder / "waves.txt")
+    times, clock, decision, column, vint, fd = read_waves(folder / "waves.txt")
     first, last = cycle_start(2) * 1e-9, cycle_start(73) * 1e-9
     edges = [time for time in measure.crossings(times, clock, vddd / 2, rising=True) if first - 5e-9 <= time <= last]
     changes = measure.crossings(times, decision, vddd / 2)
     margin, delay = measure.capture_margin(edges, changes, 50e-9, 100e-9)
-    def mean(instants):
-        return measure.mean_at(times, column, [when * 1e-9 for when in instants])
+    def mean(instants, values=column):
+        return measure.mean_at(times, values, [when * 1e-9 for when in instants])
 
     settled = [cycle_start(cycle) + offset for cycle in range(1, 73) for offset in (95.0, 195.0)]
     settled = [measure.mean_at(times, vint, [when * 1e-9]) for when in settled]
@@ -343,6 +350,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
         "solver": solver or "sparse", "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
         "reset": mean(RESET_AWAY), "signal": mean(SIGNAL_AWAY),
+        "fd_reset": mean(RESET_AWAY, fd), "fd_signal": mean(SIGNAL_AWAY, fd),
         "reset_sampled": mean(RESET_SAMPLED), "signal_sampled": mean(SIGNAL_SAMPLED),
         "vint_low": min(vint), "vint_high": max(value for time, value in zip(times, vint) if time >= first),
         "vint_settled_low": min(settled), "vint_settled_high": max(settled),
@@ -350,7 +358,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
 
 
 def delivered_misses(result, reset, difference):
-    """What the conversion's column missed of its targets, beyond the bench's tolerances."""
+    """What the delivered pixel levels missed of their targets, beyond the bench's tolerances."""
     misses = []
     if abs(result["reset"] - reset) > RESET_TOLERANCE:
         misses.append(f"reset {result['reset']:.6f} V against {reset:.6f} V")
@@ -390,8 +398,9 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         levels = dict(pool.map(search, chosen))
     for name, reset, share in chosen:
-        rail, pd, col_reset, col_signal = levels[name]
-        print(f"# {name}: rail {rail:.6f} V, pd {pd:.6f} V, search means {col_reset:.6f} V then {col_signal:.6f} V")
+        rail, pd, col_reset, col_signal, fd_reset, fd_signal = levels[name]
+        print(f"# {name}: rail {rail:.6f} V, pd {pd:.6f} V, search means {col_reset:.6f} V then {col_signal:.6f} V "
+              f"at the column, {fd_reset:.6f} V then {fd_signal:.6f} V at fd")
 
     # conversions
     def run(entry):
@@ -402,25 +411,36 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = dict(pool.map(run, chosen))
 
+    # The pixel's own output is fd, so the delivered input is the search's column level moved by fd's departure
+    # from the search, at unit gain (the follower's is 0.86). The column with Cs away also carries the column
+    # block's recovery from the Cs kicks, which is the channel's error and is printed beside it.
     misses = []
     for name, reset, share in chosen:
         result = results[name]
-        difference = result["reset"] - result["signal"]
+        _, _, search_reset, search_signal, search_fd_reset, search_fd_signal = levels[name]
+        result["delivered_reset"] = search_reset + result["fd_reset"] - search_fd_reset
+        result["delivered_signal"] = search_signal + result["fd_signal"] - search_fd_signal
+        delivered = result["delivered_reset"] - result["delivered_signal"]
+        away = result["reset"] - result["signal"]
         sampled = result["reset_sampled"] - result["signal_sampled"]
         print(f"# {name}: code {result['code']} (D {result['coarse']}, F {result['fine']}), {result['cpu_s']:.0f} CPU s, "
               f"{result['solver']} solver")
-        print(f"#   delivered: reset {result['reset']:.6f} V, difference {difference * 1e3:.4f} mV "
-              f"(targets {reset:.6f} V, {share * FULL_SCALE * 1e3:.4f} mV)")
-        print(f"#   sampled by Cs: reset {result['reset_sampled']:.6f} V, difference {sampled * 1e3:.4f} mV, "
-              f"chain settling error {(sampled - difference) * 1e3:+.4f} mV")
+        print(f"#   delivered: reset {result['delivered_reset']:.6f} V, difference {delivered * 1e3:.4f} mV "
+              f"(targets {reset:.6f} V, {share * FULL_SCALE * 1e3:.4f} mV); fd off the search by "
+              f"{(result['fd_reset'] - search_fd_reset) * 1e3:+.4f} and {(result['fd_signal'] - search_fd_signal) * 1e3:+.4f} mV")
+        print(f"#   column with Cs away: reset {result['reset']:.6f} V, difference {away * 1e3:.4f} mV, "
+              f"column block's own error {(away - delivered) * 1e3:+.4f} mV")
+        print(f"#   column sampled by Cs: reset {result['reset_sampled']:.6f} V, difference {sampled * 1e3:.4f} mV, "
+              f"settling error {(sampled - away) * 1e3:+.4f} mV")
         print(f"#   vint settled {result['vint_settled_low']:.3f} to {result['vint_settled_high']:.3f} V, "
               f"transient {result['vint_low']:.3f} to {result['vint_high']:.3f} V; decision "
               f"{result['delay_ns']:.1f} ns after clk5")
-        misses += [f"{name}: {miss}" for miss in delivered_misses(result, reset, share * FULL_SCALE)]
+        delivered_levels = {"reset": result["delivered_reset"], "signal": result["delivered_signal"]}
+        misses += [f"{name}: {miss}" for miss in delivered_misses(delivered_levels, reset, share * FULL_SCALE)]
     for name in results:
         print(f"code_{name} = {results[name]['code']}")
         print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")
-        print(f"difference_mv_{name} = {(results[name]['reset'] - results[name]['signal']) * 1e3:.4f}")
+        print(f"difference_mv_{name} = {(results[name]['delivered_reset'] - results[name]['delivered_signal']) * 1e3:.4f}")
     print(f"capture_margin_ns = {min(result['margin_ns'] for result in results.values()):.2f}")
     print(f"vint_settled_low_v = {min(result['vint_settled_low'] for result in results.values()):.4f}")
     print(f"vint_settled_high_v = {max(result['vint_settled_high'] for result in results.values()):.4f}")
@@ -435,7 +455,7 @@ def main():
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
     if misses:
         # the codes then measure the bench, not the converter
-        print("the column did not deliver the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
+        print("the pixel did not deliver the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
         sys.exit(1)
 
 

@@ -65,7 +65,7 @@ def test_delivered_inputs_are_held_to_the_tolerances():
 
 
 def test_waves_are_read_by_column():
-    times, clock, decision, column, vint = channel.read_waves(CASES / "decision_waves.txt")
+    times, clock, decision, column, vint = channel.read_waves(CASES / "decision_waves.txt", signals=4)
     assert times[1] == pytest.approx(10e-9)
     assert clock[2] == pytest.approx(1.2)
     assert column[-1] == pytest.approx(1.3)
@@ -77,3 +77,6 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("time clk5 decision\n1 2 3\n")
     with pytest.raises(Exception):
         channel.read_waves(path)
+    path.write_text("0 0 0 1 0 2 0 3\n1e-9 1 1e-9 1 1e-9 2\n")
+    with pytest.raises(channel.spice.SimulationError):
+        channel.read_waves(path, signals=4)
