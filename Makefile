@@ -57,8 +57,11 @@ exact: rtl
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run signoff/conversionchannel.toml
+# every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Block benches at corners that cross the specification's ranges; CI does not run these.
 CROSSED := ss_hot,ff_cold,tt_wcs,tt_bcs,fs_hot
