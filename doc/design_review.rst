@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had not written it and had only the
-specification and the plan. They worked concrete cases by hand and with small scripts of the plan's charge
-equations; nothing was simulated at that stage. A second reading of the fixed plan added cases R1 to R4. The
-table keeps each failing case, how bad it was, what the design now does, and the run or test that covers it.
-"Pending" means the covering part is not built yet and stands in ``signoff/pending``.
+The architecture was reviewed before any design work by reviewers who had not written it and had only the
+specification and the architecture. They worked concrete cases by hand and with small scripts of its charge
+equations; nothing was simulated at that stage. A second reading of the fixed architecture added cases R1 to
+R4, and a reading of the landed schematic design added R5 to R10. Changes of a block's architecture get a
+review of their own from a reviewer given only the specification and the change (C1 onwards). The table keeps
+each failing case, how bad it was, what the design now does, and the run or test that covers it. "Pending"
+means the covering part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,50 @@ table keeps each failing case, how bad it was, what the design now does, and the
      - medium
      - The row select is an sg13_hv PMOS with active-low rsb.
      - ``column`` bench: ``follower_gain`` at a 1.6 V column at every corner.
+   * - R5. The conversions did not get the inputs that the level search found: half scale got 504.4 mV
+       instead of 500 mV at tt. The conversion's rshunt drained fd, the search aimed at single instants
+       while fd droops through each phase, fd's charge after fast row edges depended on the time steps,
+       and the pixel was released while the bias lines were still recovering from the first clock edges.
+     - high
+     - The search deck carries the conversion's rshunt and aims at the phase means at the instants where Cs
+       is away from the column. Row lines have 100 ns edges, and the pixel is held in reset from the
+       operating point and released after 1 us. Every conversion measures what fd delivered against the
+       search, prints it beside the column with Cs away and the column sampled by Cs, and fails beyond
+       1 mV on the reset level or 0.05 mV on the difference.
+     - ``channel`` bench: the delivered inputs of every conversion at every corner, and its exit status.
+       ``tests/test_measure.py`` and ``tests/test_channel_bench.py`` (phase means, instants, tolerances).
+   * - R6. The codes were not shown to have converged in the simulator: reltol 1e-3 against 1e-4 moved
+       them by 8 to 14 LSB.
+     - high
+     - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter.
+       @@R6
+     - ``make exact``, recorded in ``doc/simulation.rst``.
+   * - R7. A conversion cost 1050 to 1150 CPU seconds, and CI took 64 to 77 minutes before the drawn core,
+       the mismatch runs, the model and the flow are added.
+     - high
+     - @@R7
+     - ``channel`` bench: ``cpu_s`` of every conversion; CI's wall time; ``doc/simulation.rst``.
+   * - R8. The vint range that the bench printed was a transient figure, and the design notes reasoned from
+       its 0.63 V dip.
+     - medium
+     - The bench prints the settled vint (end of p1 and p2 in stage one, and through the ramp) beside the
+       transient extremes, and the settled range is held 50 mV inside the ota bench's 0.7 V to 1.9 V.
+     - ``channel`` bench: project rows ``vint_settled_low`` and ``vint_settled_high`` at every corner.
+   * - R9. The column load's cascode was in triode with the column at 0.4 V at every corner.
+     - medium
+     - The load runs at an eighth of the unit current density, with both gates from a local replica fed by
+       a copy of the bias core's device.
+     - ``column`` bench: project row ``load_saturation`` (at least 25 mV over vdsat) at every corner;
+       ``make crossed``.
+   * - R10. Stage-one decisions are taken while vint still moves from the switch charge of p1's edge, so
+       the stage-one threshold can differ from the stage-two one by more than the ramp's 2.1 mV margin.
+     - high
+     - @@R10
+     - @@R10cov
+   * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
+       timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
+       enables a capacitor near the end of stage two would lose a p1 unseen.
+     - medium
+     - Not adopted. It saved 10 % of the ramp phase's time points but about 3 % of a conversion's CPU
+       time.
+     - ``doc/simulation.rst`` (cost attempts).

@@ -220,6 +220,17 @@ def mim_taps(block, y0, top_net, bottom_net, top_x, bottom_x):
     return [(top_net, top_x, yv), (bottom_net, bottom_x, yv)]
 
 
+def cascode_row(block, y, width, length, gate, left, right):
+    """Cascodes of both sides as A|BB|A on one gate strap; LEFT and RIGHT are their sources."""
+    step = length + 0.38
+    s1, g1 = block.mos(0.8, y, width, length, ["mirror", gate, left, gate, "mirror"])
+    s2, g2 = block.mos(0.8 + 2 * step + 0.3 + 1.0, y, width, length,
+                       ["out", gate, right, gate, "out", gate, right, gate, "out"])
+    s3, g3 = block.mos(0.8 + 6 * step + 0.6 + 2.0, y, width, length, ["mirror", gate, left, gate, "mirror"])
+    block.sd_tracks(s1 + s2 + s3, y, width, ["mirror", left, right, "out"], 0.75)
+    return block.straps(g1 + g2 + g3)[gate]
+
+
 def ota_cell():
     """Folded-cascode OTA: nmos rows below, pmos rows above, Cc to the right."""
     cell = gdstk.Cell("ota")
@@ -242,12 +253,7 @@ def ota_cell():
     y = row1[1] + 3.4
     block.tap(0, WIDTH, y - 2.4, "vss", False)
     block.tie_dummies(y - 1.9)
-    g = gate["ncascode"]
-    s1, g1 = block.mos(0.8, y, 11.675, 2.0, ["mirror", g, "na", g, "mirror"])
-    s2, g2 = block.mos(0.8 + 2 * 2.38 + 0.3 + 1.0, y, 11.675, 2.0, ["out", g, "nb", g, "out", g, "nb", g, "out"])
-    s3, g3 = block.mos(0.8 + 6 * 2.38 + 0.6 + 2.0, y, 11.675, 2.0, ["mirror", g, "na", g, "mirror"])
-    block.sd_tracks(s1 + s2 + s3, y, 11.675, ["mirror", "na", "nb", "out"], 0.75)
-    ncascode_strap = block.straps(g1 + g2 + g3)[g]
+    ncascode_strap = cascode_row(block, y, 11.675, 2.0, gate["ncascode"], "na", "nb")
     row2 = (y, y + 11.675)
 
     # input pair M1/M2 (ABBA, half-width fingers, a dummy at each end) and tail M3
@@ -271,12 +277,7 @@ def ota_cell():
     # pmos cascodes M6/M7
     y = row3[1] + 6.0
     block.tap(0, WIDTH, y - 2.6, "vdda", True)
-    g = gate["pcascode"]
-    s1, g1 = block.mos(0.8, y, 10.175, 0.6, ["mirror", g, "fa", g, "mirror"])
-    s2, g2 = block.mos(0.8 + 2 * 0.98 + 0.3 + 1.0, y, 10.175, 0.6, ["out", g, "fb", g, "out", g, "fb", g, "out"])
-    s3, g3 = block.mos(0.8 + 6 * 0.98 + 0.6 + 2.0, y, 10.175, 0.6, ["mirror", g, "fa", g, "mirror"])
-    block.sd_tracks(s1 + s2 + s3, y, 10.175, ["mirror", "fa", "fb", "out"], 0.75)
-    pcascode_strap = block.straps(g1 + g2 + g3)[g]
+    pcascode_strap = cascode_row(block, y, 10.175, 0.6, gate["pcascode"], "fa", "fb")
     row4 = (y, y + 10.175)
 
     # fold sources M4/M5, a dummy at each end
