@@ -33,8 +33,8 @@ Rclk5 clk5_source clk5 200
 Vclk20 clk20_source 0 PULSE(0 {vddd} 10n 1n 1n 24n 50n)
 Rclk20 clk20_source clk20 200
 
-* shared ramp through 1 kohm into its line; the control section steps it
-Vramp ramp_source 0 1.675
+* shared ramp through 1 kohm into its line; the control section steps it with 1 ns edges
+Vramp ramp_source 0 PWL(0 1.675 1 1.675)
 Rramp ramp_source ramp 1k
 Cramp ramp 0 1p
 
@@ -59,7 +59,7 @@ Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
 + intreset csen swap cren pedestal subtract stage2 decision channel
 
 .control
-save vddd vrefp col ramp decision xchannel.vint xchannel.xintegrator.sum
+save vddd vrefp col ramp ramp_source decision xchannel.vint xchannel.xintegrator.sum
 
 * fd for a 1.0 V column, by two Newton steps on the operating point
 let fd_level = 1.93
@@ -75,9 +75,10 @@ if abs(v(col) - 1.0) > 5m
 end
 
 * pauses
-* Stage two stops at each clk20 fall, where the ramp steps. Stage one stops 70 ns into each p2 to
-* set the ramp, and 95 ns into the next p1 to read the decision.
-let when = 235n
+* Stage two stops 1 ns ahead of each clk20 fall, where the ramp steps. Stage one stops 70 ns into
+* each p2 to set the ramp, and 95 ns into the next p1 to read the decision. An instant step of a
+* dc source at a clock edge stopped two runs with too small a timestep, so the ramp moves by PWL.
+let when = 234n
 repeat 9
   stop when time=$&when
   let when = when + 50n
@@ -110,7 +111,7 @@ repeat 9
     let level = v(xchannel.vint)[last] - v(ramp)[last]
     let high = v(decision)[last] gt logic
     if abs(v(decision)[last] - logic) < 0.8*logic
-      echo "FAIL: the stage-two decision is not settled 24 ns after its strobe"
+      echo "FAIL: the stage-two decision is not settled 23 ns after its strobe"
       quit 1
     end
     let trials2[index-1] = level
@@ -142,7 +143,10 @@ repeat 9
   let index = index + 1
   if index < 9
     let target = v(xchannel.vint)[last] - trial
-    alter vramp dc = $&target
+    let from = v(ramp_source)[last]
+    let start = time[last] + 1n
+    let finish = start + 1n
+    alter @vramp[pwl] = [ 0 $&from $&start $&from $&finish $&target 1 $&target ]
   end
   resume
 end
@@ -171,7 +175,10 @@ repeat 5
   let last = length(time) - 1
   let integrated = v(xchannel.vint)[last]
   let target = integrated + left - trial
-  alter vramp dc = $&target
+  let from = v(ramp_source)[last]
+  let start = time[last] + 1n
+  let finish = start + 1n
+  alter @vramp[pwl] = [ 0 $&from $&start $&from $&finish $&target 1 $&target ]
   resume
 
   let last = length(time) - 1
