@@ -3,8 +3,9 @@ OTA offset and comparator thresholds of both stages, channel blocks on transisto
 * The levels are searched inside one transient that stops at every decision, because the integrator
 * state that stage one needs takes cycles to build and a reset would build it again for each trial.
 * cycle 0 (p2 110 to 210 ns): a signal-phase cycle from the integrator reset lifts vint by 75 mV to vth
-* 260 to 660 ns: stage two, caps idle, eight clk20 strobes from 260 ns with the ramp stepped at each fall
-* from 660 ns: final-decision cycles with no subtraction, five p1 strobes from 810 ns
+* 260 to 660 ns: stage two with the capacitors idle, eight clk20 strobes from 260 ns, the ramp stepped
+* at each clk20 fall (stage2 is already high in cycle 0, whose strobes are not read)
+* from 660 ns: final-decision cycles with no subtraction, five stage-one strobes from 810 ns
 
 .include circuits/channel.spice
 

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Thresholds bench: runs benches/thresholds.sp on the channel blocks, again with KLU after a stalled step."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from conversionchannel import corners, spice  # noqa: E402
+
+CELLS = ["bias", "column", "ota", "refsub", "integrator", "comparator", "levelshift"]
+FIGURES = ["ota_offset_mv", "stage1_threshold_mv", "stage2_threshold_mv", "threshold_difference_mv",
+           "threshold_resolution_mv", "glitch_left_mv"]
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
+
+# A few runs stopped with "timestep too small" where the phase gates switch; the failures moved with
+# the solver, as in the channel bench.
+SOLVERS = ["", "klu"]
+
+
+def header_lines(corner_name):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return f".include {header}\n.include {netlist}\n"
+    text = corners.header(corner_name)
+    return text + "\n".join(f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in CELLS) + "\n"
+
+
+def deck(corner_name, solver):
+    title, body = (ROOT / "benches" / "thresholds.sp").read_text().split("\n", 1)
+    stdcells = corners.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    include = ".include circuits/channel.spice"
+    if include not in body or OPTIONS not in body:
+        raise RuntimeError("benches/thresholds.sp lost its channel include or its option line")
+    body = body.replace(include, f"{header_lines(corner_name)}.include {stdcells}\n"
+                                 f".include {ROOT / 'circuits' / 'channel.spice'}")
+    body = body.replace(OPTIONS, f"{OPTIONS} {solver}".rstrip())
+    return f"{title}\n{body}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "thresholds" / args.corner)
+
+    text, seconds = None, 0.0
+    for solver in SOLVERS:
+        name = f"thresholds_{solver or 'sparse'}"
+        try:
+            text, spent = spice.run(deck(args.corner, solver), folder, name)
+            seconds += spent
+            break
+        except spice.SimulationError as error:
+            seconds += error.seconds
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            if "timestep too small" not in log.lower():
+                raise
+            print(f"# {solver or 'sparse'} solver stopped with 'timestep too small'; see {folder / name}.log")
+    if text is None:
+        sys.exit("every solver stopped with 'timestep too small'")
+
+    found = spice.values(text)
+    missing = [figure for figure in FIGURES if figure not in found]
+    if missing:
+        sys.exit(f"ngspice printed no {', '.join(missing)}")
+    print(f"# {solver or 'sparse'} solver, {seconds:.0f} CPU s")
+    for figure in FIGURES:
+        print(f"{figure} = {found[figure]:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main()
