@@ -16,8 +16,9 @@ FIGURES = ["ota_offset_mv", "stage1_threshold_mv", "stage2_threshold_mv", "thres
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 TRAN = "tran 1n 1710n 0 5n"
 
-# A few runs stopped with "timestep too small" as the late strobe rose. Both solvers stopped at the
-# same time point, and a step limit of 4 ns instead of 5 ns went through, so that is tried next.
+# With a stage-one strobe 11 ns after p1, a few runs stopped with "timestep too small" as it rose. Both
+# solvers stopped at the same time point, and a step limit of 4 ns instead of 5 ns went through, so that is
+# tried next.
 ATTEMPTS = [("", "5n"), ("", "4n"), ("klu", "4n")]
 
 
