@@ -45,9 +45,12 @@ CONVERSIONS = [
 SEARCH_TOLERANCE = 0.02e-3
 SEARCH_STEPS = 12
 
-# delivered inputs, from the conversion's own column
+# Delivered inputs. A difference off by more than DIFFERENCE_TOLERANCE is printed and judged by the
+# project row delivered_difference. Past DIFFERENCE_LIMIT (1.7 LSB, most of the common-shift row's 2 LSB)
+# the codes can't be judged and the bench fails.
 RESET_TOLERANCE = 1e-3
 DIFFERENCE_TOLERANCE = 0.05e-3
+DIFFERENCE_LIMIT = 0.5e-3
 
 # KLU is faster but stopped a few runs with "timestep too small", where the default solver went on.
 SOLVERS = ["klu", ""]
@@ -357,13 +360,13 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     }
 
 
-def delivered_misses(result, reset, difference):
+def delivered_misses(result, reset, difference, tolerance=DIFFERENCE_TOLERANCE):
     """What the delivered pixel levels missed of their targets, beyond the bench's tolerances."""
     misses = []
     if abs(result["reset"] - reset) > RESET_TOLERANCE:
         misses.append(f"reset {result['reset']:.6f} V against {reset:.6f} V")
     got = result["reset"] - result["signal"]
-    if abs(got - difference) > DIFFERENCE_TOLERANCE:
+    if abs(got - difference) > tolerance:
         misses.append(f"difference {got * 1e3:.4f} mV against {difference * 1e3:.4f} mV")
     return misses
 
@@ -414,7 +417,7 @@ def main():
     # The pixel's own output is fd, so the delivered input is the search's column level moved by fd's departure
     # from the search, at unit gain (the follower's is 0.86). The column with Cs away also carries the column
     # block's recovery from the Cs kicks, which is the channel's error and is printed beside it.
-    misses = []
+    misses, failures, reset_error, difference_error = [], [], 0.0, 0.0
     for name, reset, share in chosen:
         result = results[name]
         _, _, search_reset, search_signal, search_fd_reset, search_fd_signal = levels[name]
@@ -437,10 +440,16 @@ def main():
               f"{result['delay_ns']:.1f} ns after clk5")
         delivered_levels = {"reset": result["delivered_reset"], "signal": result["delivered_signal"]}
         misses += [f"{name}: {miss}" for miss in delivered_misses(delivered_levels, reset, share * FULL_SCALE)]
+        failures += [f"{name}: {miss}" for miss in delivered_misses(delivered_levels, reset, share * FULL_SCALE,
+                                                                       DIFFERENCE_LIMIT)]
+        reset_error = max(reset_error, abs(result["delivered_reset"] - reset))
+        difference_error = max(difference_error, abs(delivered - share * FULL_SCALE))
     for name in results:
         print(f"code_{name} = {results[name]['code']}")
         print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")
         print(f"difference_mv_{name} = {(results[name]['delivered_reset'] - results[name]['delivered_signal']) * 1e3:.4f}")
+    print(f"delivered_reset_error_mv = {reset_error * 1e3:.4f}")
+    print(f"delivered_difference_error_mv = {difference_error * 1e3:.4f}")
     print(f"capture_margin_ns = {min(result['margin_ns'] for result in results.values()):.2f}")
     print(f"vint_settled_low_v = {min(result['vint_settled_low'] for result in results.values()):.4f}")
     print(f"vint_settled_high_v = {max(result['vint_settled_high'] for result in results.values()):.4f}")
@@ -454,8 +463,10 @@ def main():
         codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
     if misses:
+        print("the pixel missed the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
+    if failures:
         # the codes then measure the bench, not the converter
-        print("the pixel did not deliver the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
+        print("so far off that the codes can't be judged:\n  " + "\n  ".join(failures), file=sys.stderr)
         sys.exit(1)
 
 

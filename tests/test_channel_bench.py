@@ -62,6 +62,8 @@ def test_delivered_inputs_are_held_to_the_tolerances():
     assert len(channel.delivered_misses({"reset": 1.4, "signal": 0.89994}, 1.4, 0.5)) == 1
     assert len(channel.delivered_misses({"reset": 1.4, "signal": 0.90006}, 1.4, 0.5)) == 1
     assert len(channel.delivered_misses({"reset": 1.402, "signal": 0.9}, 1.4, 0.5)) == 2
+    assert channel.delivered_misses({"reset": 1.4, "signal": 0.8998}, 1.4, 0.5, channel.DIFFERENCE_LIMIT) == []
+    assert len(channel.delivered_misses({"reset": 1.4, "signal": 0.8994}, 1.4, 0.5, channel.DIFFERENCE_LIMIT)) == 1
 
 
 def test_waves_are_read_by_column():
