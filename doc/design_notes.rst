@@ -25,11 +25,19 @@ Four unit currents gave 29.4 uA at ss_cold
    units, 50 uA at tt and 36.6 uA at ss_cold, for 165 uW at typical instead of the 132 uW budgeted.
 
 Load cascode in triode at a 0.4 V column
-   The load's current source keeps 80 to 110 mV above its saturation voltage, but its cascode is in triode
-   at every corner when the column is at 0.4 V, the bottom of the window. The current changes by 0.3 to
-   1.2 % between 1.6 V and 0.4 V and the follower's gain falls from 0.86 to 0.82 at ff_hot. The channel
-   bench stops at three-quarter scale (0.65 V), where this does not bind. A lower vbnc would fix it at the
-   cost of the cascode margin of the other blocks, and is left open.
+   The load's current source mirrored the bias core at unit density, so its vdsat (0.26 V at ff_hot) and the
+   cascode's did not fit under a 0.4 V column. The load now runs at an eighth of the unit density, with both
+   gates from a local replica fed by a copy of the core's device through a 2:1 PMOS mirror. At a 0.4 V column
+   the source sits 35.6 to 56.6 mV and the cascode 48.7 to 168 mV above vdsat, and the current changes by
+   0.19 to 0.30 % between 1.6 V and 0.4 V (``column`` bench, schematic, every corner).
+
+Column settling 6 % slower at ff_hot with the wide cascode
+   The column's kick reaches the local cascode gate through the wide cascode's Cgd, and that gate sees about
+   100 kohm. A 0.6 pF MIM from it to the source gate brought ``column_ns`` back from 33.9 to 32.5 ns.
+
+The column kicked the OTA's cascode bias
+   With the load cascode on the shared vbnc, the settle bench's column fall pulled vbnc down 32 mV just before
+   its vcm step. The local cascode gate removed that path, and ``settle_ns`` moved by -2.4 to +0.8 ns.
 
 Bench pixel could not give the zero-scale signal level
    An NMOS transfer gate driven from vdda stops passing near 2.4 V, below the fd that a 1.4 V column needs.
@@ -113,20 +121,62 @@ Timestep too small in mid-conversion
    bench runs a conversion with KLU first and, only after "timestep too small", again with the default
    solver, and prints the solver each conversion used.
 
+Conversions got other inputs than the search found
+   rshunt drained fd in the conversion but not in the search deck, the search aimed at single instants while
+   fd droops through each phase, fd's charge after 1 ns row edges moved with the time steps, and the pixel was
+   released while the bias lines still recovered from the first clock edges. The fixes and their runs are in
+   *Simulation of the channel bench*, section Delivered inputs. What remains is fd 0.06 to 0.22 mV higher in
+   the conversion's reset phase than in the search deck, so the delivered difference is off by up to 0.3 mV
+   against 0.05 mV.
+
+Thresholds bench operating point and stalls
+   The thresholds bench's operating point failed for some fd levels until it got rshunt = 1e12 ohm, which
+   moves vint by about 1 uV/us. An instant step of the ramp at a clk20 fall stopped two runs, so the ramp
+   steps by PWL with 1 ns edges. With the late strobe, runs that stopped took a 4 ns step limit.
+
 Channel
 -------
 
-Common shift missed at ff_hot and sf_cold (first attempt, open)
-   The half-scale codes with the reset at 1.4 V and at 1.6 V differ by 6 LSB at ff_hot and 3 LSB at sf_cold,
-   against 2 LSB, and by 1 LSB at tt and ss_cold. With the reset at 1.4 V, vint falls to 0.68 V, below the
-   0.8 V of the plan, because the OTA's offset charge adds to the reset samples. The OTA's gain is least at
-   the bottom of its output range, and at ff_hot the bias's vbnc leaves the output NMOS cascode only about
-   50 mV in saturation at 0.7 V, so the two conversions see different leakage. The likely fixes are a lower
-   vbnc at ff_hot, or a local cascode bias in the OTA, together with the ota bench's range extended below
-   0.7 V. The row stands in the pending list with its figures until then.
+Common shift judged against inputs the pixel did not deliver
+   The common shift read 6 LSB at ff_hot and 3 LSB at sf_cold, and the likely cause was taken to be the
+   OTA's gain at low vint. The conversions had in fact got different inputs (half_top 1.76 mV more
+   difference than half at ff_hot). With the pixel's inputs delivered within 0.3 mV, the shift is 1 LSB at
+   every corner and the inner codes lie within 1.0 to 2.7 LSB of the line (``channel`` bench, tt on the
+   schematic, the other corners with the integrator extracted). The OTA's gain was never the cause.
 
-vint leaves the planned range
-   The plan expected vint between 0.8 V and 1.83 V. The conversions take it from 0.63 V (three-quarter scale
-   with the reset at 1.4 V) to 2.09 V (sf_cold), because the OTA's offset charge and the extra final
-   decision cycles add to the plan's swing. The ota bench checks the gain from 0.7 V to 2.1 V, so the
-   bottom 70 mV of the swing is not covered yet. This goes with the common-shift fix above.
+vint range
+   The low end of vint that the bench printed (0.63 V) was a dip of about 5 ns when Cs's bottom plate steps
+   to the column in the first signal-phase p2. The settled vint (end of p1 and p2, and through the ramp)
+   stays within 0.79 V to 1.80 V at every corner, inside the ota bench's 0.7 V to 1.9 V with 50 mV to spare,
+   and the bench now prints both.
+
+Stage-one threshold 1.2 to 3.8 mV above stage two (open)
+   The comparator is strobed by p1, 7 to 10 ns after the clk5 edge, while the top plates' switch charge
+   still rings on vint (a 4.5 mV dip that settles about 20 ns after the edge). The preamplifier still carries
+   the dip, so stage one flips 1.2 to 3.8 mV above the stage-two threshold over the corners, against the
+   ramp's 2.1 mV. A late copy of p1 (a 1/3 um PMOS charging a 160 fF MIM, then two inverters) moved the strobe
+   8.5 to 12 ns later and brought the difference to -0.98 to +0.06 mV over 8 samples at every corner, but 5
+   of 33 bench runs then stopped with "timestep too small" as it rose, so it is not in the channel yet.
+
+Layout
+------
+
+OTA power read from a device failed on the extraction
+   The ota bench read a device's current by its instance name, and an extracted netlist renumbers devices.
+   The bench now reads the OTA's power through a 0 V source in its supply.
+
+Planted OTA fault no longer caught once drawn
+   The ota rows simulate the layout, so a slip made only in the schematic passed. The patch now makes the
+   same slip in the layout script.
+
+Input-pair dummies refused by LVS
+   A dummy with its source and drain on the tail and its gate on vss is a device of its own. The dummies now
+   sit on their own diffusion with every terminal on vss.
+
+First DRC pass failed
+   Contact gaps of 0.175 um came from rounding each contact to the grid on its own, so the first contact of a
+   row is snapped and the rest follow. The well tie's NWell enclosure in thick oxide went to 0.8 um (NW.e1),
+   and short Metal2 and Metal3 stubs were lengthened for their minimum area.
+
+Summing node coupled 33 fF to vint
+   Their bus tracks were adjacent. vss and vdda now run between them, which gives 17 fF.

@@ -114,13 +114,16 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        them by 8 to 14 LSB.
      - high
      - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter.
-       @@R6
-     - ``make exact``, recorded in ``doc/simulation.rst``.
+       The run was started once and stopped unfinished (it needs about an hour of CPU a conversion), so
+       the comparison is still open and CI's settings are not yet shown converged.
+     - ``make exact``, to be recorded in *Simulation of the channel bench*, section Convergence.
    * - R7. A conversion cost 1050 to 1150 CPU seconds, and CI took 64 to 77 minutes before the drawn core,
        the mismatch runs, the model and the flow are added.
      - high
-     - @@R7
-     - ``channel`` bench: ``cpu_s`` of every conversion; CI's wall time; ``doc/simulation.rst``.
+     - trtol went from 7 to 14 (17 % less CPU in a 2.8 us window). A larger step limit (3 %) and a stopped
+       clk5 in stage two (C1, 3 %) were tried and not adopted. The 400 s aim needs fewer devices switching
+       at every clock edge and is open, with the reasons in *Simulation of the channel bench*, section Cost.
+     - ``channel`` bench: ``cpu_s`` of every conversion; CI's wall time; *Simulation of the channel bench*, section Cost.
    * - R8. The vint range that the bench printed was a transient figure, and the design notes reasoned from
        its 0.63 V dip.
      - medium
@@ -136,12 +139,15 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10. Stage-one decisions are taken while vint still moves from the switch charge of p1's edge, so
        the stage-one threshold can differ from the stage-two one by more than the ramp's 2.1 mV margin.
      - high
-     - @@R10
-     - @@R10cov
+     - Open. Measured at 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners. A stage-one strobe
+       about 11 ns after p1 brought the difference to -0.98 to +0.06 mV at every corner in a trial, but
+       stalled some runs with "timestep too small", so it is not in the channel yet.
+     - ``thresholds`` bench: project rows ``ota_offset`` and ``threshold_difference``, 8 mismatch samples
+       at every corner (the second pending).
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
        timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
        enables a capacitor near the end of stage two would lose a p1 unseen.
      - medium
      - Not adopted. It saved 10 % of the ramp phase's time points but about 3 % of a conversion's CPU
        time.
-     - ``doc/simulation.rst`` (cost attempts).
+     - *Simulation of the channel bench*, section Cost.

@@ -52,9 +52,79 @@ Four causes kept the conversions off their targets before this was in place.
 Convergence
 -----------
 
-@@CONVERGENCE
+The conversions run with gear integration, reltol = 1e-4, abstol = 1e-14, vntol = 1e-7, trtol = 14 and a
+1 ns step limit, and the search deck with reltol = 1e-5, chgtol = 1e-16 and a 2 ns step limit. ``make exact``
+runs the five tt conversions with every tolerance and step limit ten times tighter (reltol = 1e-5,
+abstol = 1e-15, vntol = 1e-8, chgtol = 1e-15, trtol = 7, a 0.1 ns step limit). CI's settings stand only
+if every code agrees with it within 1 LSB.
+
+That comparison has not been made yet. ``make exact`` was started once beside the corner runs and stopped
+after about 3.5 CPU minutes of the roughly 60 that each of its conversions needs, so no code of it exists.
+Until it is run, the codes below are not shown converged. With the previous bench, reltol = 1e-5 moved the tt codes
+by 1 LSB against 1e-4, and by 5 LSB at zero scale, where fd's charge moved with it (R6). The bench now checks
+fd directly.
+
+The delivered inputs and codes of the present bench, from ``make channel CORNER=tt`` (schematic) and
+``signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`` (extracted
+integrator), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - codes at zero, 1/4, 1/2, 3/4 scale; 1/2 with the reset at 1.6 V
+     - largest delivered error of the difference
+     - CPU seconds a conversion
+   * - tt
+     - 166, 1020, 1870, 2720; 1869
+     - 0.25 mV
+     - 1093 to 1123
+   * - ss_cold
+     - 191, 1043, 1896, 2747; 1895
+     - 0.19 mV
+     - 1316 to 1346
+   * - ff_hot
+     - 196, 1050, 1905, 2757; 1904
+     - 0.30 mV
+     - 1364 to 1396
+   * - sf_cold
+     - 209, 1062, 1917, 2769; 1916
+     - 0.14 mV
+     - 1382 to 1423
+
+The CPU seconds were taken with 20 to 25 conversions sharing the 8 cores.
 
 Cost
 ----
 
-@@COST
+A conversion cost about 1150 CPU seconds (81,964 time points) at tt before this work, and the aim is 400.
+Where the points go was read from the half-scale waveform: of 67,664 points, 27,369 lie in the 10 ns after
+the 216 clk5 edges, 14,132 in the 10 ns after the 192 clk20 edges of the ramp phase, and 26,163 elsewhere,
+where the steps are long and take one Newton iteration. A point costs about 16 ms for some 290 devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Taken
+   * - Step limit 10 ns instead of 1 ns, and the default abstol and vntol
+     - 16 % fewer points but 3 % less CPU (1148 s and 1112 s against 1150 s, half scale at tt), because
+       the points saved were the cheap ones. fd's level moved by 1.3 mV with 1 ns row edges.
+     - no
+   * - trtol 14 instead of 7
+     - 17 % less CPU over the first 2.8 us of a conversion (114 s against 136 s)
+     - yes, pending the comparison above
+   * - clk5 stopped in stage two by the kit's clock-gating cell
+     - 10 % fewer points in the ramp phase and 3 % fewer in a conversion, the same code. The review of the
+       change (C1) found it outside every timing check.
+     - no
+
+The best figure is about 1100 CPU seconds a conversion at tt with 20 sharing 8 cores, nearer 1000 alone
+(not measured alone this time). 400 seconds is out of reach with the present circuit. The clock edges alone
+take about 41,000 points, because the comparator, the phase generator and the switch drivers switch at
+every one of them, and at 16 ms a point that is 660 s before any quiet stretch. Getting there needs fewer
+devices that switch at every edge, most of all in the interface's 130 devices (single-device switches where
+a node never leaves one end of the supply, fewer drivers), which is an architecture change with its own
+review.

@@ -24,67 +24,101 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's
-models by `signoff run signoff/conversionchannel.toml` in a clean clone on 2026-12-20. The bench that made each
-figure is named beside it.
+The integrator and its OTA are drawn (below), and their rows are simulated on the extracted netlist; every other
+block is a schematic. Block figures come from `signoff sim signoff/conversionchannel.toml ota settle column`
+at the four corners, with the OTA and the integrator extracted (capacitance only) and the column as changed
+for a 0.4 V column.
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
-| OTA DC gain, least over 0.7 to 1.9 V (at least 70 dB) | 78.9 | 80.1 | 72.7 | 79.4 | `ota` bench |
-| OTA DC gain, least over 0.7 to 2.1 V (printed) | 78.9 | 80.1 | 72.7 | 79.4 | `ota` bench |
-| OTA phase margin in p2 (at least 55 deg) | 71.5 | 74.1 | 69.1 | 70.9 | `ota` bench |
-| OTA phase margin in p1 and during reset (printed) | 53.9, 53.1 | 55.7, 55.1 | 51.9, 51.0 | 53.9, 53.1 | `ota` bench |
-| integrator settling, 0.5 V step to 0.1 % (at most 80 ns) | 32.7 | 38.6 | 29.4 | 33.1 | `settle` bench |
-| column step through Cs in p2, to 0.1 % (printed) | 34.8 | 43.0 | 31.9 | 34.5 | `settle` bench |
+| OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.12 | 72.69 | 79.44 | `ota` bench |
+| OTA phase margin in p2, extracted (at least 55 deg) | 71.9 | 74.2 | 69.7 | 71.2 | `ota` bench |
+| OTA phase margin in p1 and during reset, extracted (printed) | 56.0, 55.0 | 57.6, 56.8 | 54.3, 53.2 | 56.0, 55.0 | `ota` bench |
+| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns) | 37.1 | 43.1 | 30.3 | 37.3 | `settle` bench |
+| overshoot of that step, extracted (printed) | 2.42 % | 1.11 % | 4.14 % | 2.65 % | `settle` bench |
 | bias start-up after the supply reaches 3.0 V (at most 10 us) | 0 | 0 | 0 | 0 | `startup` bench |
 | follower gain with the column at 1.6 V (project row, at least 0.8) | 0.861 | 0.859 | 0.863 | 0.863 | `column` bench |
-| vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 669 | 301 | 1027 | 945 | `column` bench |
+| vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 668 | 301 | 1027 | 944 | `column` bench |
+| load margin over vdsat at a 0.4 V column (project row, at least 25 mV) | 42.5 | 35.6 | 48.7 | 47.0 | `column` bench |
 
-The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the
-start-up device removed it stays at zero current and the bench fails. The whole-channel figures are in the
-table of the `channel` bench below.
+The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the start-up
+device removed it stays at zero current and the bench fails.
+
+The whole channel converts on transistors. The tt column is from `make channel CORNER=tt` (schematic); the
+other corners are from `signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`,
+with the integrator extracted.
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 175, 1034, 1885, 2736 | 177, 1035, 1884, 2734 | 167, 1023, 1875, 2726 | 189, 1042, 1897, 2748 |
-| code at 1/2 scale, reset 1.6 V | 1886 | 1883 | 1881 | 1900 |
-| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 5.333 | 5.667 | 3.000 | 2.000 |
-| common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | **6, unmet** | **3, unmet** |
-| half scale less zero scale (1666 to 1748 LSB at tt) | 1710 | 1707 | 1708 | 1708 |
-| power over one conversion (at most 1.2 mW at tt) | 0.814 | 0.557 | 1.187 | 0.810 |
-| stage-one capture margin before the 50 ns edge | 39.9 ns | 38.7 ns | 40.9 ns | 41.7 ns |
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 166, 1020, 1870, 2720 | 191, 1043, 1896, 2747 | 196, 1050, 1905, 2757 | 209, 1062, 1917, 2769 |
+| code at 1/2 scale, reset 1.6 V | 1869 | 1895 | 1904 | 1916 |
+| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 2.667 | 1.000 | 1.667 | 1.333 |
+| common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | 1 | 1 |
+| half scale less zero scale (1666 to 1748 LSB at tt) | 1704 | 1705 | 1709 | 1708 |
+| power over one conversion (at most 1.2 mW at tt) | 0.839 | 0.574 | 1.223 | 0.836 |
+| settled vint (project rows, 0.75 V to 1.85 V) | 0.793 to 1.792 | 0.805 to 1.795 | 0.824 to 1.801 | 0.830 to 1.798 |
+| delivered difference off target (project row, at most 0.05 mV) | **0.25, unmet** | **0.19, unmet** | **0.30, unmet** | **0.14, unmet** |
+| stage-one capture margin before the 50 ns edge | 40.0 ns | 38.7 ns | 40.9 ns | 41.6 ns |
+| CPU seconds a conversion, 20 to 25 sharing 8 cores | 1093 to 1123 | 1316 to 1346 | 1364 to 1396 | 1382 to 1423 |
 
-These come from the `channel` command bench as `signoff run signoff/conversionchannel.toml` ran it on the
-schematic, in a clean clone on 2026-12-20. Every conversion is a separate transistor-level transient of about
-260 devices with the sequencer's RTL in d_cosim, and costs 1230 to 1300 CPU seconds on one thread when 20 of
-them share 8 cores (about 1100 seconds when fewer do). The tt zero-scale conversion stops with "timestep too
-small" under KLU at 19.5 us and is run again with the default solver, which brings it to 2219 CPU seconds.
-The whole `.ci/run` took 77 minutes on 8 cores, of which the spec check was 4530 s, well over the 30 minutes
-that CI aims at; the channel bench is most of it. The power is that of the channel's vdda and vddd; the sequencer runs as RTL,
-so its own power (about 50 uW in the plan) is not in the figure. The common-shift row is unmet at ff_hot and
-sf_cold and stands in `signoff/pending` with its likely cause. The model's rows (noise, DNL, missing codes,
-monotonicity, model agreement), the logic bench and the flow are not built yet, and stand there too.
+Each conversion checks what the pixel delivered. fd's mean at the instants where Cs is away from the column is
+compared with the level search's, and the bench fails when the reset level is off by more than 1 mV or the
+difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met yet (fd sits
+up to 0.22 mV high in the reset phase), so every channel figure above carries up to 0.3 mV (1 LSB) of the
+bench's own error. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
+power is not in the figure.
+
+The `thresholds` bench measures the OTA's offset and the comparator's two thresholds with 8 mismatch samples
+at every corner. At tt (`signoff sim signoff/conversionchannel.toml thresholds --corner tt --samples 8`, with
+the integrator extracted) the offset is -3.2 to +3.0 mV (row: -13 to +30 mV) and the stage-one threshold sits
+2.06 to 2.23 mV above the stage-two one, **over the 2.1 mV row**.
+
+### What is missed
+
+These stand in `signoff/pending`, which CI prints: the delivered difference (above), the threshold
+difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
+column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
+test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
+400, and `.ci/run` takes about an hour on 8 cores against the 30 minutes CI aims at. The codes have not yet been
+compared with a run ten times tighter (`make exact`, started once and not finished).
+
+## Layout
+
+The integrator is drawn by `layout/integrator.py` with its OTA as a cell of its own. The twelve capacitor units
+stand in one row (dummy, four Ci, Cs, Cr, four Ci, dummy), so Cs and Cr sit at the centre. The OTA's input
+pair is drawn ABBA with dummies, and its mirror and fold sources are interdigitated in pairs of fingers.
+`signoff run signoff/integrator.toml` checks DRC in the kit's deck (clean) and LVS (40 devices match, 12 in the
+OTA), and extracts capacitance (550 fF of wiring in the integrator, 324 fF in the OTA).
+
+![integrator layout](doc/integrator_layout.png)
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the development machines and in CI. It
 simulates every bench at the corners of the locked limits and holds each figure to the specification. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items in `signoff/pending`, which CI prints.
+the list of open items in `signoff/pending`, which CI prints. There are two configurations:
+`signoff/conversionchannel.toml` (kind models, every row of the specification and the project's own rows) and
+`signoff/integrator.toml` (kind analog, the drawn integrator with DRC, LVS and extraction).
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make` | compiles the sequencer for ngspice's d_cosim (Icarus) |
-| `make convert` | one half-scale conversion at tt on transistors, printing its code |
+| `make` | compiles the sequencer for ngspice's d_cosim (Icarus) and draws the integrator (build/layout/) |
+| `make deps` | installs the Python packages of requirements.txt |
+| `make convert` | one half-scale conversion at tt on transistors, printing its progress and code |
 | `make channel CORNER=ss_cold` | the five conversions of the channel bench at one corner |
+| `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (about an hour of CPU each) |
+| `make crossed` | the block benches at five crossed corners, outside CI (about 15 CPU minutes) |
+| `make picture` | redraws doc/integrator_layout.png from the GDS |
 | `make test` | the tests of the project's own measurement code (pytest) |
 | `make check-sizes` | builds the gm/ID tables and checks that every circuit holds the sizes its sizing script gives |
-| `make check` | the test command: build, sizes, tests, then `signoff run signoff/conversionchannel.toml` whole |
+| `make check` | the test command: packages, build, sizes, tests, then `signoff run` whole on every configuration in signoff/ |
 
-`make check` is what CI runs (`.ci/run`, which first installs pytest from PyPI). It needs ngspice 45 with
-d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path.
+`make check` is what CI runs (`.ci/run`). It installs numpy, pytest and gdstk from PyPI and needs ngspice 45
+with d_cosim, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
+the path.
 
 ## Ports
 
@@ -119,8 +153,9 @@ the start of cycle 73's control edge.
 | circuits/ | one block a file, hand-written SPICE; sizes written by the block's script in sizing/ |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | sizing/ | the gm/ID table builder and one sizing script a block |
+| layout/ | the gdstk script that draws the integrator and its OTA, and the picture script |
 | benches/ | ngspice decks of the block benches, the bench pixel and the channel command bench |
 | conversionchannel/ | Python used by the benches and sizing: corners, ngspice runs, measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the channel bench's simulation record, crossed corners, layout picture |
