@@ -25,28 +25,30 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
 ## Results
 
 The integrator and its OTA are drawn (below), and their rows are simulated on the extracted netlist; every other
-block is a schematic. Block figures come from `signoff sim signoff/conversionchannel.toml ota settle column`
-at the four corners, with the OTA and the integrator extracted (capacitance only) and the column as changed
-for a 0.4 V column.
+block is a schematic. Block figures come from the clean-clone `.ci/run` of 2026-12-21 (`signoff run
+signoff/conversionchannel.toml`), with the OTA and the integrator extracted (capacitance only).
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
 | OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.12 | 72.69 | 79.44 | `ota` bench |
 | OTA phase margin in p2, extracted (at least 55 deg) | 71.9 | 74.2 | 69.7 | 71.2 | `ota` bench |
 | OTA phase margin in p1 and during reset, extracted (printed) | 56.0, 55.0 | 57.6, 56.8 | 54.3, 53.2 | 56.0, 55.0 | `ota` bench |
-| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns) | 37.1 | 43.1 | 30.3 | 37.3 | `settle` bench |
-| overshoot of that step, extracted (printed) | 2.42 % | 1.11 % | 4.14 % | 2.65 % | `settle` bench |
+| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns) | 38.6 | 44.3 | 31.5 | 38.6 | `settle` bench |
+| overshoot of that step, extracted (printed) | 2.60 % | 1.20 % | 4.57 % | 2.79 % | `settle` bench |
+| column step through Cs in p2, to 0.1 % (printed) | 37.2 | 45.1 | 30.9 | 36.8 | `settle` bench |
 | bias start-up after the supply reaches 3.0 V (at most 10 us) | 0 | 0 | 0 | 0 | `startup` bench |
 | follower gain with the column at 1.6 V (project row, at least 0.8) | 0.861 | 0.859 | 0.863 | 0.863 | `column` bench |
-| vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 668 | 301 | 1027 | 944 | `column` bench |
+| vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 668 | 301 | 1026 | 944 | `column` bench |
 | load margin over vdsat at a 0.4 V column (project row, at least 25 mV) | 42.5 | 35.6 | 48.7 | 47.0 | `column` bench |
 
 The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the start-up
 device removed it stays at zero current and the bench fails.
 
-The whole channel converts on transistors. The tt column is from `make channel CORNER=tt` (schematic); the
-other corners are from `signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`,
-with the integrator extracted.
+The whole channel converts on transistors. The tt column is from `make channel CORNER=tt`, on the schematic;
+the other corners are from `signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`,
+with the integrator extracted. The clean-clone `.ci/run` repeated those three corners exactly and read, at tt
+with the integrator extracted, 195, 1048, 1902, 2753 and 1901 (inner error 1.667 LSB, shift 1 LSB, half less
+zero 1707 LSB, 0.839 mW, delivered difference off by 0.26 mV), at 1257 to 1315 CPU seconds a conversion.
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
@@ -79,7 +81,8 @@ These stand in `signoff/pending`, which CI prints: the delivered difference (abo
 difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
 column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
 test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
-400, and `.ci/run` takes about an hour on 8 cores against the 30 minutes CI aims at. The codes have not yet been
+400, and `.ci/run` took 72.5 minutes and 547 CPU minutes on 8 cores against the 30 minutes CI aims at, so it
+would not fit CI's 120 minutes on a 2-core machine. The codes have not yet been
 compared with a run ten times tighter (`make exact`, started once and not finished).
 
 ## Layout
