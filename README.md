@@ -30,7 +30,7 @@ signoff/conversionchannel.toml`), with the OTA and the integrator extracted (cap
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
-| OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.12 | 72.69 | 79.44 | `ota` bench |
+| OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.11 | 72.69 | 79.44 | `ota` bench |
 | OTA phase margin in p2, extracted (at least 55 deg) | 71.9 | 74.2 | 69.7 | 71.2 | `ota` bench |
 | OTA phase margin in p1 and during reset, extracted (printed) | 56.0, 55.0 | 57.6, 56.8 | 54.3, 53.2 | 56.0, 55.0 | `ota` bench |
 | integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns) | 38.6 | 44.3 | 31.5 | 38.6 | `settle` bench |
