@@ -157,26 +157,13 @@ Cramp ramp 0 1p
 """
 
 
-def header_lines(corner_name, cells=CELLS):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        return f".include {header}\n.include {netlist}\n"
-    text = corners.header(corner_name)
-    return text + "\n".join(f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells) + "\n"
-
-
-def stdcells():
-    return corners.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-
-
 def search_deck(corner, corner_name, rail, pd):
     probes = "\n".join(f"meas tran reset{index} find v(col) at={when:g}n" for index, when in enumerate(RESET_AWAY))
     probes += "\n" + "\n".join(f"meas tran signal{index} find v(col) at={when:g}n" for index, when in enumerate(SIGNAL_AWAY))
     probes += "\n" + "\n".join(f"meas tran fd_reset{index} find v(fd) at={when:g}n" for index, when in enumerate(RESET_AWAY))
     probes += "\n" + "\n".join(f"meas tran fd_signal{index} find v(fd) at={when:g}n" for index, when in enumerate(SIGNAL_AWAY))
     return f"""pixel and column level search
-{header_lines(corner_name, ['bias', 'column'])}
+{corners.model_lines(corner_name, ['bias', 'column'])}
 .include {ROOT / 'benches' / 'pixel.spice'}
 * fd is a floating 1.6 fF node, so the current and charge tolerances must be far below a pA.
 .option method=gear reltol=1e-5 {FLOATING_NODE_TOLERANCES} chgtol=1e-16 {RSHUNT}
@@ -243,8 +230,8 @@ def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal")
     reads = "\n".join(f"meas tran bit{index} find v(a{index}) at={END - 5:g}n" for index in range(7, 27))
     start, stop = TICK0 - CLK20, cycle_start(CYCLES)
     return f"""one conversion of the channel
-{header_lines(corner_name)}
-.include {stdcells()}
+{corners.model_lines(corner_name, CELLS)}
+.include {corners.stdcells()}
 .include {ROOT / 'circuits' / 'channel.spice'}
 .include {ROOT / 'benches' / 'pixel.spice'}
 * The switched capacitors leave floating nodes, and the operating point needs a path to ground.

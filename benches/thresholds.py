@@ -22,22 +22,12 @@ TRAN = "tran 1n 1710n 0 5n"
 ATTEMPTS = [("", "5n"), ("", "4n"), ("klu", "4n")]
 
 
-def header_lines(corner_name):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        return f".include {header}\n.include {netlist}\n"
-    text = corners.header(corner_name)
-    return text + "\n".join(f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in CELLS) + "\n"
-
-
 def deck(corner_name, solver, limit):
     title, body = (ROOT / "benches" / "thresholds.sp").read_text().split("\n", 1)
-    stdcells = corners.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     include = ".include circuits/channel.spice"
     if include not in body or OPTIONS not in body or TRAN not in body:
         raise RuntimeError("benches/thresholds.sp lost its channel include, option line or tran line")
-    body = body.replace(include, f"{header_lines(corner_name)}.include {stdcells}\n"
+    body = body.replace(include, f"{corners.model_lines(corner_name, CELLS)}.include {corners.stdcells()}\n"
                                  f".include {ROOT / 'circuits' / 'channel.spice'}")
     body = body.replace(OPTIONS, f"{OPTIONS} {solver}".rstrip())
     body = body.replace(TRAN, TRAN.replace(" 5n", f" {limit}"))

@@ -63,3 +63,18 @@ def header(name):
         f".param vddd={entry['vddd']:g}",
         "",
     ])
+
+
+def stdcells():
+    """The kit's standard cells, for the buffers between the sequencer and the level shifters."""
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def model_lines(name, cells):
+    """Models and cells of a command bench's deck: signoff's header and netlist when it runs the bench,
+    otherwise the corner's models and the schematics of CELLS."""
+    signoff_header = os.environ.get("SIGNOFF_HEADER")
+    signoff_netlist = os.environ.get("SIGNOFF_NETLIST")
+    if signoff_header and signoff_netlist:
+        return f".include {signoff_header}\n.include {signoff_netlist}\n"
+    return header(name) + "\n".join(f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells) + "\n"
