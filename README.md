@@ -90,8 +90,9 @@ compared with a run ten times tighter (`make exact`, started once and not finish
 The integrator is drawn by `layout/integrator.py` with its OTA as a cell of its own. The twelve capacitor units
 stand in one row (dummy, four Ci, Cs, Cr, four Ci, dummy), so Cs and Cr sit at the centre. The OTA's input
 pair is drawn ABBA with dummies, and its mirror and fold sources are interdigitated in pairs of fingers.
-`signoff run signoff/integrator.toml` checks DRC in the kit's deck (clean) and LVS (40 devices match, 12 in the
-OTA), and extracts capacitance (550 fF of wiring in the integrator, 324 fF in the OTA).
+`signoff run signoff/integrator.toml` checks DRC in the kit's deck and LVS, and extracts capacitance only. In the
+clean-clone CI run of 2026-12-21 DRC was clean and LVS matched for both cells (40 devices in the integrator, 12
+in the OTA), with 550 fF of extracted wiring in the integrator and 324 fF in the OTA.
 
 ![integrator layout](doc/integrator_layout.png)
 
