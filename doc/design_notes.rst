@@ -157,6 +157,15 @@ Stage-one threshold 1.2 to 3.8 mV above stage two (open)
    ramp's 2.1 mV. A late copy of p1 (a 1/3 um PMOS charging a 160 fF MIM, then two inverters) moved the strobe
    8.5 to 12 ns later and brought the difference to -0.98 to +0.06 mV over 8 samples at every corner, but 5
    of 33 bench runs then stopped with "timestep too small" as it rose, so it is not in the channel yet.
+   A second trial timed the strobe by the clocks. The sequencer exported clk5 registered on clk20's falling
+   edge (clk5_late, 25 ns late), and an AND and a mux in the logic supply gave the level shifter clk5 and
+   clk5_late in stage one and clk20 in stage two. The thresholds then agreed within -0.28 to +0.19 mV over 8
+   samples at every corner with no stalled run, and the stage-one capture margin was about 20 ns. In the
+   channel bench, though, 6 of 40 conversions stopped with "timestep too small" at a clk20 edge in stage
+   two (3 under KLU, 3 under the default solver), and the CI run of that trial overran the bench's 90
+   minutes. One failing conversion stopped at the same instant when run again, and went through when
+   clk5_late came from a pulse source instead of the cosimulated sequencer, so the cause lies in how the
+   sequencer's new output meets the simulator, not in the circuit. It is not in the channel yet.
 
 Layout
 ------

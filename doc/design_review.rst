@@ -114,8 +114,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        them by 8 to 14 LSB.
      - high
      - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter.
-       The run was started once and stopped unfinished (it needs about an hour of CPU a conversion), so
-       the comparison is still open and CI's settings are not yet shown converged.
+       Two runs were started and stopped unfinished: the tight tolerances cost several CPU hours a
+       conversion, so the comparison is still open, to be made one setting at a time, and CI's settings
+       are not yet shown converged.
      - ``make exact``, to be recorded in *Simulation of the channel bench*, section Convergence.
    * - R7. A conversion cost 1050 to 1150 CPU seconds, and CI took 64 to 77 minutes before the drawn core,
        the mismatch runs, the model and the flow are added.
@@ -139,9 +140,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10. Stage-one decisions are taken while vint still moves from the switch charge of p1's edge, so
        the stage-one threshold can differ from the stage-two one by more than the ramp's 2.1 mV margin.
      - high
-     - Open. Measured at 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners. A stage-one strobe
-       about 11 ns after p1 brought the difference to -0.98 to +0.06 mV at every corner in a trial, but
-       stalled some runs with "timestep too small", so it is not in the channel yet.
+     - Open. Measured at 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners. Two trials of a later
+       strobe met the row at every corner but made some runs stop with "timestep too small", so neither
+       is in the channel yet (design notes, *Stage-one threshold 1.2 to 3.8 mV above stage two*).
      - ``thresholds`` bench: project rows ``ota_offset`` and ``threshold_difference``, 8 mismatch samples
        at every corner (the second pending).
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every

@@ -58,11 +58,17 @@ runs the five tt conversions with every tolerance and step limit ten times tight
 abstol = 1e-15, vntol = 1e-8, chgtol = 1e-15, trtol = 7, a 0.1 ns step limit). CI's settings stand only
 if every code agrees with it within 1 LSB.
 
-That comparison has not been made yet. ``make exact`` was started once beside the corner runs and stopped
-after about 3.5 CPU minutes of the roughly 60 that each of its conversions needs, so no code of it exists.
-Until it is run, the codes below are not shown converged. With the previous bench, reltol = 1e-5 moved the tt codes
-by 1 LSB against 1e-4, and by 5 LSB at zero scale, where fd's charge moved with it (R6). The bench now checks
-fd directly.
+That comparison has not been made yet, and ``make exact`` as defined above is too slow to make it. It was
+run at tt on a trial version of the channel (the later stage-one strobe described in the design notes), and
+after about 26 CPU minutes each, niced beside other runs, none of its five conversions had reached the start of
+the conversion at 1.46 us. Over the first 1.45 us alone, with about 30 runs sharing the 8 cores, the
+conversion settings took 60 CPU seconds, the same with a 0.1 ns step limit 146 s, and reltol = 1e-5 with
+abstol = 1e-15 and vntol = 1e-8 more than 280 s with or without chgtol = 1e-15 (stopped unfinished). So the
+tight tolerances, not the step limit, make a conversion cost hours, and the earlier estimate of an hour a
+conversion was wrong. The next step is to tighten one setting at a time (the step limit, reltol alone,
+abstol and vntol) in separate runs of the five conversions. Until then the codes below are not shown
+converged. With the previous bench, reltol = 1e-5 alone moved the tt codes by 1 LSB against 1e-4, and by 5 LSB
+at zero scale, where fd's charge moved with it (R6). The bench now checks fd directly.
 
 The delivered inputs and codes of the present bench, from ``make channel CORNER=tt`` (schematic) and
 ``signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`` (extracted
@@ -120,6 +126,31 @@ where the steps are long and take one Newton iteration. A point costs about 16 m
      - 10 % fewer points in the ramp phase and 3 % fewer in a conversion, the same code. The review of the
        change (C1) found it outside every timing check.
      - no
+   * - reltol 1e-3 instead of 1e-4
+     - 48 % less CPU in the first 4 us (61 s against 117 s), but the zero-scale conversion at tt stopped
+       with "timestep too small" at 12.7 us with either solver, as p2 rose. A 5 ns or 10 ns step limit
+       made it stop at 1.7 us, and 10 pF or 100 pF on each reference line at 5.2 us and 1.2 us.
+     - no
+   * - reltol 3e-4
+     - 18 % less CPU in the first 4 us (96 s), and the zero-scale conversion ran past 12.7 us. Not run
+       over whole conversions at every corner.
+     - no
+   * - Trapezoidal integration
+     - 31 % less CPU in the first 4 us at reltol 1e-4 (81 s); with reltol 1e-3 it stopped at 0.11 us.
+       Not run over whole conversions.
+     - no
+   * - The default abstol and vntol, or the default solver in place of KLU
+     - 13 % more CPU (132 s), and 9 % less (106 s)
+     - no
+
+Where the time goes was read from ngspice's own accounting over the first 4 us of a tt conversion
+(``rusage all``, schematic, levels near half scale): 84 % of the CPU time is spent loading the devices, 7 %
+factoring and 3 % solving, with 45,083 Newton iterations for 10,031 accepted and 2,556 rejected time points, so
+every device is evaluated about 4.5 times a point. The circuit has 1,885 equations. The load time per iteration
+is 1.8 ms in the quiet first 1.45 us and 2.2 ms over the whole 4 us, so a device costs nearly as much when it
+stands still as when it switches, and the cost goes with the number of devices times the number of iterations
+(we did not check how ngspice treats the kit's PSP devices when their voltages stand still). The first 1.45 us (operating point,
+pixel release) take 33 s of the 117.
 
 The best figure is about 1100 CPU seconds a conversion at tt with 20 sharing 8 cores, nearer 1000 alone
 (not measured alone this time). 400 seconds is out of reach with the present circuit. The clock edges alone

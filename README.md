@@ -83,7 +83,8 @@ column), the model and its rows (noise, DNL, missing codes, monotonicity, agreem
 test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
 400, and `.ci/run` took 72.5 minutes and 547 CPU minutes on 8 cores against the 30 minutes CI aims at, so it
 would not fit CI's 120 minutes on a 2-core machine. The codes have not yet been
-compared with a run ten times tighter (`make exact`, started once and not finished).
+compared with a run ten times tighter (`make exact`, started twice and not finished; it needs several CPU hours
+a conversion).
 
 ## Layout
 
@@ -113,7 +114,7 @@ the list of open items in `signoff/pending`, which CI prints. There are two conf
 | `make deps` | installs the Python packages of requirements.txt |
 | `make convert` | one half-scale conversion at tt on transistors, printing its progress and code |
 | `make channel CORNER=ss_cold` | the five conversions of the channel bench at one corner |
-| `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (about an hour of CPU each) |
+| `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (several CPU hours each, not yet run to the end) |
 | `make crossed` | the block benches at five crossed corners, outside CI (about 15 CPU minutes) |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
 | `make test` | the tests of the project's own measurement code (pytest) |
