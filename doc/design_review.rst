@@ -152,3 +152,14 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Not adopted. It saved 10 % of the ramp phase's time points but about 3 % of a conversion's CPU
        time.
      - *Simulation of the channel bench*, section Cost.
+   * - C2. The stage-one strobe on clk5_late, clk5 registered on clk20's falling edge by the sequencer,
+       through an AND and a mux in the logic supply (a trial for R10). Findings: the register edge then
+       follows the strobe by 25 ns instead of about 40 and no bench read the decision there (medium); no
+       block bench checks the two cells on their own (medium); both stages then depend on clk20's duty
+       cycle, the levelshift bench's current figure rises, and the logic bench and the flow must cover the
+       new output (low).
+     - Not adopted, because the channel bench then stopped in some conversions with "timestep too small"
+       (design notes). The trial read the stage-one decision 1 ns ahead of its register edge in the
+       thresholds bench and found it settled at every corner.
+     - *Design notes*, section Stage-one threshold 1.2 to 3.8 mV above stage two.
+

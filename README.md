@@ -81,7 +81,8 @@ These stand in `signoff/pending`, which CI prints: the delivered difference (abo
 difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
 column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
 test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
-400, and `.ci/run` on a clean clone of 2026-12-21 with the machine otherwise idle took 58.4 minutes and 446 CPU minutes on 8 cores (1021 to 1091 CPU seconds a conversion) against the 30 minutes CI aims at, so it
+400, and `.ci/run` on a clean clone of 2026-12-21, with the machine otherwise idle, took 58.4 minutes and
+446 CPU minutes on 8 cores (1021 to 1091 CPU seconds a conversion) against the 30 minutes CI aims at, so it
 would not fit CI's 120 minutes on a 2-core machine. The codes have not yet been
 compared with a run ten times tighter (`make exact`, started twice and not finished; it needs several CPU hours
 a conversion).
