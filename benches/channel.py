@@ -52,8 +52,10 @@ RESET_TOLERANCE = 1e-3
 DIFFERENCE_TOLERANCE = 0.05e-3
 DIFFERENCE_LIMIT = 0.5e-3
 
-# KLU is faster but stopped a few runs with "timestep too small", where the default solver went on.
-SOLVERS = ["klu", ""]
+# KLU is faster. A few runs stop with "timestep too small" at a switching edge, and the stop moves with
+# the solver and the step limit, so such a run is made again with the default solver, then with KLU and a
+# step limit 10 % shorter.
+ATTEMPTS = [("klu", 1.0), ("", 1.0), ("klu", 0.9)]
 FLOATING_NODE_TOLERANCES = "abstol=1e-14 vntol=1e-7"
 # rshunt drains fd at about V/R through the whole run, so the search deck carries the same value.
 RSHUNT = "rshunt=1e12"
@@ -222,7 +224,7 @@ class Search:
         raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
 
 
-def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal"):
+def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal", step_factor=1.0):
     vddd = corner["vddd"]
     bits = " ".join(f"q{index}" for index in range(27))
     analog = " ".join(f"a{index}" for index in range(7, 27))
@@ -260,7 +262,7 @@ aresults [{' '.join(f'q{index}' for index in range(7, 27))}] [{analog}] to_analo
 
 .control
 save clk5 decision col xchannel.vint fd ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
-tran 1n {END:g}n 0 {MAX_STEP[accuracy]:g}n
+tran 1n {END:g}n 0 {MAX_STEP[accuracy] * step_factor:g}n
 meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
 meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
 {reads}
@@ -296,9 +298,10 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
         link.unlink()
     link.symlink_to(vvp)
     text, seconds, solver = None, 0.0, None
-    for solver in SOLVERS:
+    for solver, step_factor in ATTEMPTS:
         try:
-            text, spent = spice.run(conversion_deck(corner, corner_name, rail, pd, solver, accuracy), folder, "conversion",
+            text, spent = spice.run(conversion_deck(corner, corner_name, rail, pd, solver, accuracy, step_factor),
+                                    folder, "conversion",
                                     progress=lambda cycle, seconds: print(f"# {name}: cycle {cycle} of {CYCLES}, "
                                                                           f"{seconds:.0f} s", flush=True))
             seconds += spent
@@ -308,9 +311,9 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
             seconds += error.seconds
             if "timestep too small" not in log.lower():
                 raise
-            (folder / f"conversion_failed_{solver or 'sparse'}.log").write_text(log)
+            (folder / f"conversion_failed_{solver or 'sparse'}_{step_factor:g}.log").write_text(log)
     if text is None:
-        raise spice.SimulationError(f"{folder}: every solver stopped with 'timestep too small'")
+        raise spice.SimulationError(f"{folder}: every attempt stopped with 'timestep too small'")
     found = spice.values(text)
     vddd = corner["vddd"]
     try:
@@ -337,7 +340,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     ramp_from, ramp_to = cycle_start(74) * 1e-9, cycle_start(105) * 1e-9
     settled += [value for time, value in zip(times, vint) if ramp_from <= time <= ramp_to]
     return {
-        "solver": solver or "sparse", "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
+        "solver": f"{solver or 'sparse'}" + ("" if step_factor == 1.0 else f", step limit x{step_factor:g}"), "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
         "reset": mean(RESET_AWAY), "signal": mean(SIGNAL_AWAY),
         "fd_reset": mean(RESET_AWAY, fd), "fd_signal": mean(SIGNAL_AWAY, fd),

@@ -60,7 +60,7 @@ Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
 + intreset csen swap cren pedestal subtract stage2 decision channel
 
 .control
-save vddd vrefp col ramp ramp_source decision xchannel.vint xchannel.xintegrator.sum
+save vddd vrefp col ramp ramp_source decision clk5 xchannel.strobe xchannel.vint xchannel.xintegrator.sum
 
 * fd for a 1.0 V column, by two Newton steps on the operating point
 let fd_level = 1.93
@@ -77,8 +77,9 @@ end
 
 * pauses
 * Stage two stops 1 ns ahead of each clk20 fall, where the ramp steps. Stage one stops 70 ns into
-* each p2 to set the ramp, and 95 ns into the next p1 to read the decision. An instant step of a
-* dc source at a clock edge stopped two runs with too small a timestep, so the ramp moves by PWL.
+* each p2 to set the ramp, 1 ns ahead of the sequencer's register edge 50 ns into the next p1 to see
+* the decision captured, and 95 ns into that p1 to read it. An instant step of a dc source at a clock
+* edge stopped two runs with too small a timestep, so the ramp moves by PWL.
 let when = 234n
 repeat 9
   stop when time=$&when
@@ -87,7 +88,9 @@ end
 let when = 780n
 repeat 5
   stop when time=$&when
-  let when = when + 125n
+  let when = when + 79n
+  stop when time=$&when
+  let when = when + 46n
   stop when time=$&when
   let when = when + 75n
 end
@@ -182,13 +185,26 @@ repeat 5
   alter @vramp[pwl] = [ 0 $&from $&start $&from $&finish $&target 1 $&target ]
   resume
 
+  * the decision as the sequencer's register edge finds it
+  let last = length(time) - 1
+  if abs(v(decision)[last] - logic) < 0.8*logic
+    echo "FAIL: the stage-one decision is not settled 1 ns ahead of the register edge"
+    quit 1
+  end
+  let captured = v(decision)[last] gt logic
+  resume
+
   let last = length(time) - 1
   let held = v(xchannel.vint)[last]
   let left = held - integrated
   let level = held - v(ramp)[last]
   let high = v(decision)[last] gt logic
   if abs(v(decision)[last] - logic) < 0.8*logic
-    echo "FAIL: the stage-one decision is not settled 85 ns after its strobe"
+    echo "FAIL: the stage-one decision is not settled 95 ns into p1"
+    quit 1
+  end
+  if high ne captured
+    echo "FAIL: the stage-one decision changed after the register edge"
     quit 1
   end
   let trials1[index] = level
@@ -259,6 +275,15 @@ meas tran vcm_end find v(vrefp) at=1609n
 meas tran vint_end find v(xchannel.vint) at=1609n
 meas tran vint_held find v(xchannel.vint) at=1700n
 
+* stage-one strobe at the comparator after clk5's rise
+let strobe_delay = -1
+let strobe_half = vecmax(v(xchannel.strobe))/2
+meas tran strobe_delay trig v(clk5) val=$&logic td=1000n rise=1 targ v(xchannel.strobe) val=$&strobe_half td=1000n rise=1
+if strobe_delay <= 0
+  echo "FAIL: no stage-one strobe after the clk5 edge at 1010 ns"
+  quit 1
+end
+
 let ota_offset_mv = (sum_end - vcm_end)*1e3
 let stage1_mv = (stage1_lower + stage1_upper)/2*1e3
 let stage2_mv = (stage2_lower + stage2_upper)/2*1e3
@@ -271,6 +296,8 @@ echo "stage2_threshold_mv = $&stage2_mv"
 echo "threshold_difference_mv = $&difference_mv"
 echo "threshold_resolution_mv = $&resolution_mv"
 echo "glitch_left_mv = $&glitch_left_mv"
+let strobe_delay_ns = strobe_delay*1e9
+echo "strobe_delay_ns = $&strobe_delay_ns"
 quit 0
 .endc
 
