@@ -17,7 +17,7 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
                                      [ Cr: refsub ]----+     |        |
                                               ^ switch gates (3.3 V)  |
                   clk5, clk20 --> [ levelshift: phases, drivers, strobe        ]
-                                              ^ 1.2 V controls (kit sg13g2 buffers)
+                                              ^ 1.2 V controls and strobe clock (kit sg13g2 cells)
                   start, rst_n --> [ sequencer (SystemVerilog) ] --> code[11:0], done
                                        bias (constant gm, rppd) feeds every block
 ```
