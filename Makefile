@@ -51,8 +51,10 @@ channel: rtl
 	$(PYTHON) benches/channel.py --corner $(CORNER)
 
 # the five conversions at tt with ten times tighter tolerances, outside CI
+# SETTING=reltol, floating or step tightens one group alone
+SETTING ?= tight
 exact: rtl
-	$(PYTHON) benches/channel.py --corner tt --accuracy tight
+	$(PYTHON) benches/channel.py --corner tt --accuracy $(SETTING)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

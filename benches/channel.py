@@ -62,11 +62,15 @@ RSHUNT = "rshunt=1e12"
 ROUNDS = 3
 
 # Conversion tolerances and step limits (ns). "tight" is ten times tighter in every tolerance and step
-# limit that the codes and the pixel levels depend on, for the convergence check. XSPICE devices cut
-# trtol to 1 unless xtrtol is given, which tripled the time points.
+# limit that the codes and the pixel levels depend on, for the convergence check, and costs hours a
+# conversion. "reltol", "floating" and "step" tighten one group each. XSPICE devices cut trtol to 1 unless
+# xtrtol is given, which tripled the time points.
 ACCURACY = {"normal": "reltol=1e-4 abstol=1e-14 vntol=1e-7 xtrtol=14",
+            "reltol": "reltol=1e-5 abstol=1e-14 vntol=1e-7 xtrtol=14",
+            "floating": "reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-15 xtrtol=14",
+            "step": "reltol=1e-4 abstol=1e-14 vntol=1e-7 xtrtol=7",
             "tight": "reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-15 xtrtol=7"}
-MAX_STEP = {"normal": 1.0, "tight": 0.1}
+MAX_STEP = {"normal": 1.0, "reltol": 1.0, "floating": 1.0, "step": 0.1, "tight": 0.1}
 
 
 def cycle_start(cycle):
