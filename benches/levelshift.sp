@@ -3,7 +3,7 @@ level shifters, phase generator and switch gates
 vsupply vdda 0 {vdd}
 vlogic vddd 0 {vddd}
 
-xdut vdda vddd 0 clk5 strobeclk intreset csen swap cren pedestal subtract
+xdut vdda vddd 0 clk5 clk20 intreset csen swap cren pedestal subtract stage2
 + ir irb scol scolb sref srefb stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb
 + rtsum rtsumb strobe levelshift
 
@@ -29,15 +29,15 @@ crtsumb rtsumb 0 50f
 * comparator strobe input and its route
 cstrobe strobe 0 15f
 
-* clocks, rising edges aligned; the strobe clock runs at clk20's rate throughout
+* clocks, rising edges aligned
 vclk5 clk5_src 0 pulse(0 {vddd} 100n 1n 1n 99n 200n)
 rclk5 clk5_src clk5 200
-vstrobeclk strobeclk_src 0 pulse(0 {vddd} 100n 1n 1n 24n 50n)
-rstrobeclk strobeclk_src strobeclk 200
+vclk20 clk20_src 0 pulse(0 {vddd} 100n 1n 1n 24n 50n)
+rclk20 clk20_src clk20 200
 
 * controls, set 50 ns into a clk5 cycle
 * 100 to 350 ns: integrator reset. 350 to 750 ns: pedestal with both capacitors enabled.
-* 750 to 1150 ns: swapped sampling and subtraction. From 1150 ns: all idle.
+* 750 to 1150 ns: swapped sampling, subtraction, stage two. From 1150 ns: all idle.
 .param h={vddd}
 vintreset intreset_src 0 pwl(0 {h} 350n {h} 351n 0)
 vcsen csen_src 0 pwl(0 0 350n 0 351n {h} 1150n {h} 1151n 0)
@@ -45,17 +45,19 @@ vswap swap_src 0 pwl(0 0 750n 0 751n {h} 1150n {h} 1151n 0)
 vcren cren_src 0 pwl(0 0 350n 0 351n {h} 1150n {h} 1151n 0)
 vpedestal pedestal_src 0 pwl(0 0 350n 0 351n {h} 750n {h} 751n 0)
 vsubtract subtract_src 0 pwl(0 0 750n 0 751n {h} 1150n {h} 1151n 0)
+vstage2 stage2_src 0 pwl(0 0 750n 0 751n {h} 1150n {h} 1151n 0)
 rintreset intreset_src intreset 200
 rcsen csen_src csen 200
 rswap swap_src swap 200
 rcren cren_src cren 200
 rpedestal pedestal_src pedestal 200
 rsubtract subtract_src subtract 200
+rstage2 stage2_src stage2 200
 
 .option method=gear reltol=1e-4
 
 .control
-save clk5 strobeclk intreset csen swap cren pedestal subtract i(vsupply) i(vlogic)
+save clk5 clk20 intreset csen swap cren pedestal subtract stage2 i(vsupply) i(vlogic)
 save ir irb scol scolb sref srefb stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb rtsum rtsumb strobe
 tran 0.5n 1300n
 meas tran analog_current avg i(vsupply) from=100n to=1300n
@@ -136,13 +138,14 @@ foreach start 100 300 500 700 900 1100
     let at = ($start + $offset) * 2
     let p1 = v(clk5)[at] gt half_d
     let p2 = not p1
-    let fast = v(strobeclk)[at] gt half_d
+    let fast = v(clk20)[at] gt half_d
     let rs = v(intreset)[at] gt half_d
     let cs = v(csen)[at] gt half_d
     let sw = v(swap)[at] gt half_d
     let cr = v(cren)[at] gt half_d
     let pd = v(pedestal)[at] gt half_d
     let sb = v(subtract)[at] gt half_d
+    let s2 = v(stage2)[at] gt half_d
     let want_ir = rs
     let want_scol = cs and ((sw and p2) or (not sw and p1))
     let want_sref = not cs or ((sw and p1) or (not sw and p2))
@@ -152,7 +155,7 @@ foreach start 100 300 500 700 900 1100
     let want_rtsum = cr and p2
     let want_rrefp = (pd and p1) or (sb and p2)
     let want_rrefn = not (pd or sb) or (pd and p2) or (sb and p1)
-    let want_strobe = fast
+    let want_strobe = (s2 and fast) or (not s2 and p1)
     let want_irb = not want_ir
     let want_scolb = not want_scol
     let want_srefb = not want_sref

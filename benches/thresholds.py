@@ -12,7 +12,7 @@ from conversionchannel import corners, spice  # noqa: E402
 
 CELLS = ["bias", "column", "ota", "refsub", "integrator", "comparator", "levelshift"]
 FIGURES = ["ota_offset_mv", "stage1_threshold_mv", "stage2_threshold_mv", "threshold_difference_mv",
-           "threshold_resolution_mv", "glitch_left_mv", "strobe_delay_ns"]
+           "threshold_resolution_mv", "glitch_left_mv"]
 OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
 TRAN = "tran 1n 1710n 0 5n"
 

@@ -60,7 +60,7 @@ Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
 + intreset csen swap cren pedestal subtract stage2 decision channel
 
 .control
-save vddd vrefp col ramp ramp_source decision clk5 xchannel.strobe xchannel.vint xchannel.xintegrator.sum
+save vddd vrefp col ramp ramp_source decision xchannel.vint xchannel.xintegrator.sum
 
 * fd for a 1.0 V column, by two Newton steps on the operating point
 let fd_level = 1.93
@@ -275,15 +275,6 @@ meas tran vcm_end find v(vrefp) at=1609n
 meas tran vint_end find v(xchannel.vint) at=1609n
 meas tran vint_held find v(xchannel.vint) at=1700n
 
-* stage-one strobe at the comparator after clk5's rise
-let strobe_delay = -1
-let strobe_half = vecmax(v(xchannel.strobe))/2
-meas tran strobe_delay trig v(clk5) val=$&logic td=1000n rise=1 targ v(xchannel.strobe) val=$&strobe_half td=1000n rise=1
-if strobe_delay <= 0
-  echo "FAIL: no stage-one strobe after the clk5 edge at 1010 ns"
-  quit 1
-end
-
 let ota_offset_mv = (sum_end - vcm_end)*1e3
 let stage1_mv = (stage1_lower + stage1_upper)/2*1e3
 let stage2_mv = (stage2_lower + stage2_upper)/2*1e3
@@ -296,8 +287,6 @@ echo "stage2_threshold_mv = $&stage2_mv"
 echo "threshold_difference_mv = $&difference_mv"
 echo "threshold_resolution_mv = $&resolution_mv"
 echo "glitch_left_mv = $&glitch_left_mv"
-let strobe_delay_ns = strobe_delay*1e9
-echo "strobe_delay_ns = $&strobe_delay_ns"
 quit 0
 .endc
 

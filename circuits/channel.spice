@@ -25,16 +25,10 @@ Xbuf5 pedestal_d pedestal vddd vss sg13g2_buf_1
 Xbuf6 subtract_d subtract vddd vss sg13g2_buf_1
 Xbuf7 stage2_d stage2 vddd vss sg13g2_buf_1
 
-* comparator strobe clock
-* Stage one strobes 25 ns into p1, once the top plates' switch charge has left vint (it rings for
-* about 10 ns after the clk5 edge), and still 25 ns ahead of the sequencer's register edge: clk5
-* registered on clk20's falling edge is clk5 late by half a clk20 period. Stage two strobes on clk20.
-Xclk20b clk20b clk20 vddd vss sg13g2_inv_1
-Xlate clk5_late clk20b clk5 vddd vddd vss sg13g2_dfrbpq_1
-Xone strobe_one clk5 clk5_late vddd vss sg13g2_and2_1
-Xselect strobe_clock strobe_one clk20 stage2_d vddd vss sg13g2_mux2_1
+* clk20 reaches the interface only in stage two, where it strobes the comparator
+Xgate clk20_gated clk20 stage2_d vddd vss sg13g2_and2_1
 
-Xinterface vdda vddd vss clk5 strobe_clock intreset_d csen_d swap_d cren_d pedestal_d subtract_d
+Xinterface vdda vddd vss clk5 clk20_gated intreset_d csen_d swap_d cren_d pedestal_d subtract_d stage2_d
 + ir irb scol scolb sref srefb stcm stcmb stsum stsumb
 + rrefp rrefpb rrefn rrefnb rtcm rtcmb rtsum rtsumb strobe levelshift
 

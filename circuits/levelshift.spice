@@ -1,7 +1,7 @@
 * level shifters, phase generator, switch-gate logic and drivers
 * Device sizes are written by sizing/levelshift.py from the gm/ID tables; the topology is hand-written.
 
-.subckt levelshift vdda vddd vss clk5 strobeclk intreset csen swap cren pedestal subtract
+.subckt levelshift vdda vddd vss clk5 clk20 intreset csen swap cren pedestal subtract stage2
 + ir irb scol scolb sref srefb stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb
 + rtsum rtsumb strobe
 
@@ -14,10 +14,10 @@ Xk5n1 k5b clk5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xk5n2 k5 vddd clk5 vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xk5p1 k5b k5 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xk5p2 k5 k5b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xkstn1 kstb strobeclk vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xkstn2 kst vddd strobeclk vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xkstp1 kstb kst vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xkstp2 kst kstb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xk20n1 k20b clk20 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xk20n2 k20 vddd clk20 vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xk20p1 k20b k20 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xk20p2 k20 k20b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xrsn1 rsb intreset vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xrsn2 rs vddd intreset vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xrsp1 rsb rs vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
@@ -42,6 +42,10 @@ Xsbn1 sbb subtract vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xsbn2 sb vddd subtract vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xsbp1 sbb sb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 Xsbp2 sb sbb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xs2n1 s2b stage2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xs2n2 s2 vddd stage2 vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xs2p1 s2b s2 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xs2p2 s2 s2b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 
 * non-overlapping phases
 * The slow series pull-ups and the timing caps delay only the rising edges of p1 and p2, which
@@ -148,9 +152,13 @@ Xrrefn8 rrefny p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 Xrrefnb1 rrefnb rrefn vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 Xrrefnb2 rrefnb rrefn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* comparator strobe; the channel forms its clock in the logic supply (p1 late in stage one, clk20 in stage two)
-Xstrobeb1 strobeb kst vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; predriver
-Xstrobeb2 strobeb kst vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; predriver
+* comparator strobe
+Xmstb1 mstb s2b p1 vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xmstb2 mstb s2 p1 vdda sg13_hv_pmos w=1u l=0.45u ng=1
+Xmstb3 mstb s2 k20 vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xmstb4 mstb s2b k20 vdda sg13_hv_pmos w=1u l=0.45u ng=1
+Xstrobeb1 strobeb mstb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; predriver
+Xstrobeb2 strobeb mstb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; predriver
 Xstrobe1 strobe strobeb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; comparator strobe and wire
 Xstrobe2 strobe strobeb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; comparator strobe and wire
 

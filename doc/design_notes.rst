@@ -119,12 +119,12 @@ Timestep too small in mid-conversion
    A few conversions stopped with a timestep of 1e-21 s about 9 ns after a clk5 edge, where the phase gates
    switch. The failures moved with the solver and the tolerances and were not tied to one circuit state. The
    bench runs a conversion with KLU first and, only after "timestep too small", again with the default
-   solver, and prints the solver each conversion used. With the late stage-one strobe, the half_top
-   conversion at tt stopped under KLU at 13.8368 us, 26.8 ns after a clk5 edge, as the strobe's level
-   shifter flipped, and it stopped there again when run alone. ngspice gave no node or device as the cause.
-   With 1 ns bridge edges it stopped at the same point of an earlier cycle, and with the sequencer's outputs
-   0.2 ns after its clock instead of 1 ns it went through. So a third attempt runs KLU with a step limit 10 %
-   shorter.
+   solver, and prints the solver each conversion used. With the third trial of a late stage-one strobe
+   (below), the half_top conversion at tt stopped under KLU at 13.8368 us, 26.8 ns after a clk5 edge, as the
+   strobe's level shifter flipped, and it stopped there again when run alone. ngspice gave no node or device
+   as the cause. With 1 ns bridge edges it stopped at the same point of an earlier cycle, and with the
+   sequencer's outputs 0.2 ns after its clock instead of 1 ns it went through. So a third attempt runs KLU
+   with a step limit 10 % shorter.
 
 Conversions got other inputs than the search found
    rshunt drained fd in the conversion but not in the search deck, the search aimed at single instants while
@@ -155,22 +155,32 @@ vint range
    stays within 0.79 V to 1.80 V at every corner, inside the ota bench's 0.7 V to 1.9 V with 50 mV to spare,
    and the bench now prints both.
 
-Stage-one threshold 1.2 to 3.8 mV above stage two
-   The comparator was strobed by p1, 7 to 10 ns after the clk5 edge, while the top plates' switch charge
-   still rang on vint (a 4.5 mV dip that settles about 20 ns after the edge). The preamplifier still carried
-   the dip, so stage one flipped 1.2 to 3.8 mV above the stage-two threshold over the corners, against the
-   ramp's 2.1 mV. A late copy of p1 (a 1/3 um PMOS charging a 160 fF MIM, then two inverters) brought the
-   difference to -0.98 to +0.06 mV, but 5 of 33 bench runs then stopped with "timestep too small" as it rose.
-   A second trial had the sequencer export clk5 registered on clk20's falling edge, and 6 of 40 channel
-   conversions stopped with "timestep too small" at clk20 edges in stage two.
-   The channel now makes that late copy itself. A kit flip-flop registers clk5 on clk20's falling edge, an
-   AND of clk5 and the late copy strobes stage one 25 ns into p1, and a mux passes clk20 instead in stage two.
-   The level shifter carries that one strobe clock. Over 8 samples the difference is now -0.03 to 0.00 mV
-   at tt, 0.00 to 0.03 mV at ss_cold, 0.02 to 0.05 mV at ff_hot and -0.28 to +0.19 mV at sf_cold, the
-   strobe reaches the comparator 26.4 to 27.2 ns after clk5, and every stage-one decision is settled 1 ns
-   ahead of its register edge (``signoff sim signoff/conversionchannel.toml thresholds``, integrator
-   extracted). The channel at tt read the same five codes as with the p1 strobe, with a capture margin of
-   22.2 ns against about 40.
+Stage-one threshold 1.2 to 3.8 mV above stage two (open)
+   The comparator is strobed by p1, 7 to 10 ns after the clk5 edge, while the top plates' switch charge
+   still rings on vint (a 4.5 mV dip that settles about 20 ns after the edge). The preamplifier still carries
+   the dip, so stage one flips 1.2 to 3.8 mV above the stage-two threshold over the corners, against the
+   ramp's 2.1 mV. Three later strobes were tried, and each met the row at every corner:
+
+   - A late copy of p1 (a 1/3 um PMOS charging a 160 fF MIM, then two inverters) moved the strobe 8.5 to
+     12 ns later (-0.98 to +0.06 mV over 8 samples), but 5 of 33 bench runs then stopped with "timestep too
+     small" as it rose.
+   - The sequencer exported clk5 registered on clk20's falling edge (clk5_late, 25 ns late), and an AND and
+     a mux in the logic supply gave the level shifter clk5 and clk5_late in stage one and clk20 in stage two
+     (-0.28 to +0.19 mV). 6 of 40 channel conversions stopped with "timestep too small" at clk20 edges in
+     stage two.
+   - A kit flip-flop in the channel made clk5_late instead, with the same AND and mux (-0.03 to 0.00 mV at
+     tt, 0.00 to 0.03 at ss_cold, 0.02 to 0.05 at ff_hot and -0.28 to +0.19 at sf_cold over 8 samples, the
+     strobe 26.4 to 27.2 ns after clk5, every decision settled 1 ns ahead of its register edge). The tt
+     channel read the same five codes as with the p1 strobe (195, 1048, 1902, 2753 and 1901), with a
+     capture margin of 22.2 ns, and one of its conversions stopped once under KLU. But a conversion cost
+     1590 to 1620 CPU seconds against about 1050, and over the first 6 us of the half-scale conversion at
+     tt 521 s against 282 s (19,665 accepted and 6,311 rejected time points against 14,816 and 3,660).
+     clk20 now toggles the flop at every edge of stage one, where it used to stop at an AND gate, and the
+     strobe path and the latch switch on their own 25 ns into p1. The clean-clone CI run of it was stopped
+     after 48 minutes, when the channel conversions were on course to overrun the bench's 90 minutes.
+
+   A late strobe that adds no switching edge to stage one (for example one that moves p1's own strobe
+   path, rather than a new clock) is the next attempt.
 
 Layout
 ------

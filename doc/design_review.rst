@@ -140,14 +140,13 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10. Stage-one decisions are taken while vint still moves from the switch charge of p1's edge, so
        the stage-one threshold can differ from the stage-two one by more than the ramp's 2.1 mV margin.
      - high
-     - Stage one now strobes 25 ns into p1 (C3). A flip-flop in the channel's logic supply registers clk5
-       on clk20's falling edge, and clk5 ANDed with that late copy strobes the comparator, so the top
-       plates' switch charge has left vint and the decision still settles about 20 ns ahead of its
-       register edge. The difference was 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners with
-       the p1 strobe (design notes, *Stage-one threshold 1.2 to 3.8 mV above stage two*).
-     - ``thresholds`` bench: project rows ``ota_offset``, ``threshold_difference`` and ``strobe_delay``,
-       8 mismatch samples at every corner, and its check that the stage-one decision is settled 1 ns
-       ahead of the register edge and unchanged after it. ``channel`` bench: ``capture_margin_ns``.
+     - Open. Measured at 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners. Three trials of a later
+       strobe met the row at every corner, but the first two made some runs stop with "timestep too small"
+       and the third (C3) nearly doubled a conversion's cost, so none is in the channel yet (design notes,
+       *Stage-one threshold 1.2 to 3.8 mV above stage two*). The thresholds bench now also fails if the
+       stage-one decision is not settled 1 ns ahead of its register edge or changes after it.
+     - ``thresholds`` bench: project rows ``ota_offset`` and ``threshold_difference``, 8 mismatch samples
+       at every corner (the second pending), and its capture check.
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
        timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
        enables a capacitor near the end of stage two would lose a p1 unseen.
@@ -166,7 +165,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        thresholds bench and found it settled at every corner.
      - *Design notes*, section Stage-one threshold 1.2 to 3.8 mV above stage two.
    * - C3. The stage-one strobe of C2, with clk5_late from a flip-flop in the channel instead of the
-       sequencer (the fix of R10). Findings: the decision has about 23 ns before its register edge
+       sequencer (a third trial for R10). Findings: the decision has about 23 ns before its register edge
        instead of about 45, and the margin is clk20's low time, so a clk20 high for 34 ns of its 50 would
        leave about 13 ns (medium); the flop is logic outside the SystemVerilog, so the reset test and the
        flow do not see it, and its reset pin is tied off (medium); the levelshift bench now feeds a plain
@@ -174,13 +173,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        edge follows the strobe's rise by only about 1.2 ns plus the comparator's delay at ff_hot (low); the
        first stage-two edge gets no fresh strobe (low, not new); the stage-one strobe lands about 2 ns
        after clk20's fall, where the ramp steps in stage two (low). No high fault was found.
-     - Adopted. The thresholds bench prints the strobe's delay after clk5 at the comparator, held to 15
-       to 40 ns by the project row ``strobe_delay``, and fails if the decision is not settled 1 ns ahead
-       of its register edge. The flop's state is defined by the first clk20 fall after power-up and it
-       holds no conversion state. The sequencer counts the stage-two decisions from its third edge, so the
-       first edge's stale decision is not counted. In stage one the ramp is parked at vth. The clk20 duty
-       cycle limit, the comparator's decision time against overdrive at ss_cold, the flop in the logic
-       bench's model of the channel, and a stage-two hold check are not done.
-     - ``thresholds`` bench: ``strobe_delay`` and the capture check. The rest stands with the logic bench
-       in ``signoff/pending``.
+     - Not adopted. It met the row at every corner, but the first 6 us of a tt conversion cost 521 CPU
+       seconds against 282 with the p1 strobe (110,160 Newton iterations against 65,371), because clk20
+       now toggles the flop at every edge in stage one and the strobe path switches on its own 25 ns into
+       p1. The channel bench would then overrun its time in CI (design notes).
+     - *Design notes*, section Stage-one threshold 1.2 to 3.8 mV above stage two.
 

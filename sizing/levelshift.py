@@ -31,12 +31,12 @@ NOR_L = 2.0
 GAP_PARASITIC = 8e-15
 MIM_PER_UM2 = 1.5e-15
 
-INPUTS = ["k5", "kst", "rs", "cs", "sw", "cr", "pd", "sb"]
+INPUTS = ["k5", "k20", "rs", "cs", "sw", "cr", "pd", "sb", "s2"]
 NANDS = ["stcm", "stsum", "scol", "sref", "rtcm", "rtsum"]
 INVERTERS = ["ir", "irb", "stcmb", "stsumi", "scoli", "srefb", "rtcmb", "rtsumi", "rrefpi", "rrefnb",
              "strobe"]
 AOIS = ["rrefp", "rrefn"]
-MUXES = ["mcol", "mref"]
+MUXES = ["mcol", "mref", "mstb"]
 
 
 def snap_up(value, step=0.5):

@@ -16,8 +16,8 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
       [ follower, NMOS load  ]                 |   Ci = 8 Cu |        ^ strobe
                                      [ Cr: refsub ]----+     |        |
                                               ^ switch gates (3.3 V)  |
-                  clk5, clk20 --> [ levelshift: phases, drivers, strobe        ]
-                                              ^ 1.2 V controls and strobe clock (kit sg13g2 cells)
+                  clk5, clk20 --> [ levelshift: phases, drivers, strobe select ]
+                                              ^ 1.2 V controls (kit sg13g2 buffers)
                   start, rst_n --> [ sequencer (SystemVerilog) ] --> code[11:0], done
                                        bias (constant gm, rppd) feeds every block
 ```
@@ -71,20 +71,14 @@ bench's own error. The power is that of the channel's vdda and vddd; the sequenc
 power is not in the figure.
 
 The `thresholds` bench measures the OTA's offset and the comparator's two thresholds with 8 mismatch samples
-at every corner. Stage one strobes 25 ns into p1, on clk5 registered by clk20's falling edge, once the top
-plates' switch charge has left vint. From `signoff sim signoff/conversionchannel.toml thresholds` at each
-corner, with the integrator extracted:
-
-| thresholds figure (limit) | tt | ss_cold | ff_hot | sf_cold |
-|---|---|---|---|---|
-| OTA offset, mV (-13 to +30) | -3.16 to 2.99 | -3.13 to 3.06 | -3.20 to 2.92 | -3.14 to 3.06 |
-| stage one less stage two threshold, mV (-2.1 to 2.1) | -0.03 to 0.00 | 0.00 to 0.03 | 0.02 to 0.05 | -0.28 to 0.19 |
-| strobe after clk5 at the comparator, ns (project row, 15 to 40) | 26.7 | 27.2 | 26.4 | 26.7 |
+at every corner. At tt (`signoff sim signoff/conversionchannel.toml thresholds --corner tt --samples 8`, with
+the integrator extracted) the offset is -3.2 to +3.0 mV (row: -13 to +30 mV) and the stage-one threshold sits
+2.06 to 2.23 mV above the stage-two one, **over the 2.1 mV row**.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference (above), the integrator
-configuration's settling row (met, but its bench needs the undrawn bias and
+These stand in `signoff/pending`, which CI prints: the delivered difference (above), the threshold
+difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
 column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
 test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
 400, and `.ci/run` on a clean clone of 2026-12-21, with the machine otherwise idle, took 58.4 minutes and
