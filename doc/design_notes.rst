@@ -172,9 +172,10 @@ Stage-one threshold 1.2 to 3.8 mV above stage two (open)
      tt, 0.00 to 0.03 at ss_cold, 0.02 to 0.05 at ff_hot and -0.28 to +0.19 at sf_cold over 8 samples, the
      strobe 26.4 to 27.2 ns after clk5, every decision settled 1 ns ahead of its register edge). The tt
      channel read the same five codes as with the p1 strobe (195, 1048, 1902, 2753 and 1901), with a
-     capture margin of 22.2 ns, and one of its conversions stopped once under KLU. But a conversion cost
-     1590 to 1620 CPU seconds against about 1050, and over the first 6 us of the half-scale conversion at
-     tt 521 s against 282 s (19,665 accepted and 6,311 rejected time points against 14,816 and 3,660).
+     capture margin of 22.2 ns, and one of its conversions stopped once under KLU. But its conversions
+     cost 1590 to 1620 CPU seconds with 8 runs sharing the 8 cores, and the first 6 us of the half-scale
+     conversion at tt, run side by side with the p1 strobe's, took 521 s against 282 s (19,665 accepted and
+     6,311 rejected time points against 14,816 and 3,660).
      clk20 now toggles the flop at every edge of stage one, where it used to stop at an AND gate, and the
      strobe path and the latch switch on their own 25 ns into p1. The clean-clone CI run of it was stopped
      after 48 minutes, when the channel conversions were on course to overrun the bench's 90 minutes.

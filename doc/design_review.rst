@@ -113,11 +113,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R6. The codes were not shown to have converged in the simulator: reltol 1e-3 against 1e-4 moved
        them by 8 to 14 LSB.
      - high
-     - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter.
-       Two runs were started and stopped unfinished: the tight tolerances cost several CPU hours a
-       conversion, so the comparison is still open, to be made one setting at a time, and CI's settings
-       are not yet shown converged.
-     - ``make exact``, to be recorded in *Simulation of the channel bench*, section Convergence.
+     - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter,
+       which costs several CPU hours a conversion, and ``make exact SETTING=...`` one group at a time.
+       With reltol = 1e-5 every code agrees with CI's settings within 1 LSB. The group of abstol, vntol
+       and chgtol has not been run, so CI's settings are not yet shown converged in it.
+     - ``make exact SETTING=reltol`` and ``SETTING=step``, recorded in *Simulation of the channel bench*,
+       section Convergence.
    * - R7. A conversion cost 1050 to 1150 CPU seconds, and CI took 64 to 77 minutes before the drawn core,
        the mismatch runs, the model and the flow are added.
      - high

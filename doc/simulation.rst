@@ -58,7 +58,7 @@ runs the five tt conversions with every tolerance and step limit ten times tight
 abstol = 1e-15, vntol = 1e-8, chgtol = 1e-15, trtol = 7, a 0.1 ns step limit). CI's settings stand only
 if every code agrees with it within 1 LSB.
 
-That comparison has not been made yet, and ``make exact`` as defined above is too slow to make it. It was
+The whole comparison has not been made, because ``make exact`` as defined above is too slow. It was
 run at tt on a trial version of the channel (the later stage-one strobe described in the design notes), and
 after about 26 CPU minutes each, niced beside other runs, none of its five conversions had reached the start of
 the conversion at 1.46 us. Over the first 1.45 us alone, with about 30 runs sharing the 8 cores, the
@@ -66,9 +66,42 @@ conversion settings took 60 CPU seconds, the same with a 0.1 ns step limit 146 s
 abstol = 1e-15 and vntol = 1e-8 more than 280 s with or without chgtol = 1e-15 (stopped unfinished). So the
 tight tolerances, not the step limit, make a conversion cost hours, and the earlier estimate of an hour a
 conversion was wrong. The next step is to tighten one setting at a time (the step limit, reltol alone,
-abstol and vntol) in separate runs of the five conversions. Until then the codes below are not shown
-converged. With the previous bench, reltol = 1e-5 alone moved the tt codes by 1 LSB against 1e-4, and by 5 LSB
-at zero scale, where fd's charge moved with it (R6). The bench now checks fd directly.
+abstol and vntol) in separate runs of the five conversions. With the previous bench, reltol = 1e-5 alone moved
+the tt codes by 1 LSB against 1e-4, and by 5 LSB at zero scale, where fd's charge moved with it (R6). The bench
+now checks fd directly.
+
+``make exact SETTING=...`` tightens one group at a time: ``reltol`` (1e-5), ``step`` (a 0.1 ns step limit and
+trtol = 7) and ``floating`` (abstol = 1e-15, vntol = 1e-8, chgtol = 1e-15). The runs below are at tt on the
+schematic, against ``make channel CORNER=tt`` with the same levels, all made on 2026-12-21 with up to 15
+conversions sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - codes at zero, 1/4, 1/2, 3/4 scale; 1/2 with the reset at 1.6 V
+     - delivered difference less its target, mV
+     - CPU seconds a conversion
+   * - CI's (``make channel CORNER=tt``)
+     - 166, 1020, 1870, 2720; 1869
+     - 0.2379, 0.2462, 0.1819, 0.2002, 0.1038
+     - 1010 to 1040
+   * - reltol = 1e-5 (``make exact SETTING=reltol``)
+     - 166, 1020, 1870, 2719; 1868
+     - 0.2380, 0.2463, 0.1810, 0.1999, 0.1047
+     - 1970 to 2040
+   * - a 0.1 ns step limit and trtol = 7 (``make exact SETTING=step``)
+     - 166, 1021, 1870, 2720; 1869
+     - 0.2438, 0.2462, 0.1955, 0.2571, 0.0878
+     - 2514 to 2562; zero and half_top 3125 and 3044 with a KLU run that stopped at 2.21 and 3.81 us
+       ("timestep too small", trouble with the rail source's branch), then the default solver
+
+Every code with reltol = 1e-5 agrees with CI's within 1 LSB, and the delivered inputs within 1 uV. With the
+0.1 ns step limit every code agrees within 1 LSB too, but the delivered difference moved by up to 0.057 mV
+(three_quarter) and fd's reset level by 0.06 mV, so fd's charge is not converged in the step limit to the
+0.05 mV that the delivered_difference row asks. The
+``floating`` group has not been run, since over the first 1.45 us alone it cost more than four times CI's
+settings, so CI's settings are not yet shown converged in abstol, vntol and chgtol.
 
 The delivered inputs and codes of the present bench, from ``make channel CORNER=tt`` (schematic) and
 ``signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`` (extracted

@@ -48,7 +48,7 @@ The whole channel converts on transistors. The tt column is from `make channel C
 the other corners are from `signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`,
 with the integrator extracted. The clean-clone `.ci/run` repeated those three corners exactly and read, at tt
 with the integrator extracted, 195, 1048, 1902, 2753 and 1901 (inner error 1.667 LSB, shift 1 LSB, half less
-zero 1707 LSB, 0.839 mW, delivered difference off by 0.26 mV), at 1257 to 1315 CPU seconds a conversion.
+zero 1707 LSB, 0.839 mW, delivered difference off by 0.26 mV), at 1331 to 1359 CPU seconds a conversion.
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
@@ -73,7 +73,9 @@ power is not in the figure.
 The `thresholds` bench measures the OTA's offset and the comparator's two thresholds with 8 mismatch samples
 at every corner. At tt (`signoff sim signoff/conversionchannel.toml thresholds --corner tt --samples 8`, with
 the integrator extracted) the offset is -3.2 to +3.0 mV (row: -13 to +30 mV) and the stage-one threshold sits
-2.06 to 2.23 mV above the stage-two one, **over the 2.1 mV row**.
+2.06 to 2.23 mV above the stage-two one, **over the 2.1 mV row** (1.15 to 3.79 mV over the four corners in the
+clean-clone CI run). Every stage-one decision was settled 1 ns ahead of its register edge. Three later strobes
+met the row in trials and are described in the design notes; none is in the channel yet.
 
 ### What is missed
 
@@ -81,8 +83,9 @@ These stand in `signoff/pending`, which CI prints: the delivered difference (abo
 difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
 column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
 test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
-400, and `.ci/run` on a clean clone of 2026-12-21, with the machine otherwise idle, took 58.4 minutes and
-446 CPU minutes on 8 cores (1021 to 1091 CPU seconds a conversion) against the 30 minutes CI aims at, so it
+400, and `.ci/run` on a clean clone of 2026-12-21 took 76.0 minutes and 571 CPU minutes on 8 cores (1310 to
+1428 CPU seconds a conversion, with ten conversions outside CI running beside it at the lowest priority)
+against the 30 minutes CI aims at, so it
 would not fit CI's 120 minutes on a 2-core machine. The codes have not yet been
 compared with a run ten times tighter (`make exact`, started twice and not finished; it needs several CPU hours
 a conversion).
