@@ -115,8 +115,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - ``make exact`` runs the five tt conversions with every tolerance and step limit ten times tighter,
        which costs several CPU hours a conversion, and ``make exact SETTING=...`` one group at a time.
-       With reltol = 1e-5 every code agrees with CI's settings within 1 LSB. The group of abstol, vntol
-       and chgtol has not been run, so CI's settings are not yet shown converged in it.
+       With reltol = 1e-5, and with a 0.1 ns step limit, every code agrees with CI's settings within
+       1 LSB, but the step limit moved the delivered difference by up to 0.057 mV. The group of abstol,
+       vntol and chgtol has not been run, so CI's settings are not yet shown converged in it.
      - ``make exact SETTING=reltol`` and ``SETTING=step``, recorded in *Simulation of the channel bench*,
        section Convergence.
    * - R7. A conversion cost 1050 to 1150 CPU seconds, and CI took 64 to 77 minutes before the drawn core,
