@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all deps rtl layout picture gmid sizes check-sizes convert channel exact test signoff check crossed clean
+.PHONY: all deps rtl layout picture gmid sizes check-sizes convert channel exact model logic flow test signoff check crossed clean
 
 all: rtl layout
 
@@ -55,6 +55,14 @@ channel: rtl
 SETTING ?= tight
 exact: rtl
 	$(PYTHON) benches/channel.py --corner tt --accuracy $(SETTING)
+
+# block simulations and the error and noise model at one corner
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# the sequencer's self-checking bench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py --misses tests/cases/logic_misses.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from conversionchannel import corners, measure, spice  # noqa: E402
+from conversionchannel import blocks, corners, measure, model, spice  # noqa: E402
 
 CELLS = ["bias", "column", "ota", "refsub", "integrator", "comparator", "levelshift"]
 VREFP, VREFN = 1.6, 0.4
@@ -365,6 +365,24 @@ def delivered_misses(result, reset, difference, tolerance=DIFFERENCE_TOLERANCE):
     return misses
 
 
+def agreement(results, corner, channel_figures, deck_figures):
+    """The model at this corner against the conversions, at the inputs they got, after a two-point fit on
+    zero and three-quarter scale."""
+    params = blocks.model_parameters(channel_figures, deck_figures, corner["temp"])
+    print(f"# model block runs: {channel_figures['cpu_s'] + deck_figures['cpu_s']:.0f} CPU s")
+    names = [name for name, _, _ in CONVERSIONS if name in results]
+    resets = [results[name]["delivered_reset"] for name in names]
+    differences = [results[name]["delivered_reset"] - results[name]["delivered_signal"] for name in names]
+    codes = [int(code) for code in model.transfer(params, resets, differences)]
+    for name, code in zip(names, codes):
+        print(f"# {name}: model code {code} against {results[name]['code']}")
+        print(f"model_code_{name} = {code}")
+    if "zero" in results and "three_quarter" in results:
+        error = model.fit_error([results[name]["code"] for name in names], codes,
+                                anchors=(names.index("zero"), names.index("three_quarter")))
+        print(f"model_error_lsb = {error:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -399,14 +417,17 @@ def main():
         print(f"# {name}: rail {rail:.6f} V, pd {pd:.6f} V, search means {col_reset:.6f} V then {col_signal:.6f} V "
               f"at the column, {fd_reset:.6f} V then {fd_signal:.6f} V at fd")
 
-    # conversions
+    # conversions, with the model's block runs at the same corner beside them
     def run(entry):
         name = entry[0]
         rail, pd = levels[name][:2]
         return name, convert(corner, args.corner, folder / name, rail, pd, vvp, args.accuracy, name)
 
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(pool.map(run, chosen))
+    with concurrent.futures.ThreadPoolExecutor(1) as side:
+        figures = side.submit(blocks.simulate, args.corner, folder / "model")
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            results = dict(pool.map(run, chosen))
+        channel_figures, deck_figures = figures.result()
 
     # The pixel's own output is fd, so the delivered input is the search's column level moved by fd's departure
     # from the search, at unit gain (the follower's is 0.86). The column with Cs away also carries the column
@@ -456,6 +477,7 @@ def main():
     if all(name in results for name in ("zero", "quarter", "half", "three_quarter")):
         codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
+    agreement(results, corner, channel_figures, deck_figures)
     if misses:
         print("the pixel missed the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
     if failures:
