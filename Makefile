@@ -64,6 +64,10 @@ model:
 logic:
 	$(PYTHON) benches/logic.py --misses tests/cases/logic_misses.txt
 
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow/)
+flow:
+	$(PYTHON) benches/flow.py
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
