@@ -5,7 +5,7 @@ CORNER ?= tt
 BUILD := build
 BLOCKS := bias column ota integrator comparator levelshift
 
-.PHONY: all deps rtl layout picture gmid sizes check-sizes convert channel exact model logic flow test signoff check crossed clean
+.PHONY: all deps rtl layout picture figures gmid sizes check-sizes convert channel exact model logic flow test signoff check crossed clean
 
 all: rtl layout
 
@@ -29,6 +29,12 @@ $(BUILD)/layout/integrator.gds: layout/integrator.py
 # picture of the layout for the documents, committed
 picture: $(BUILD)/layout/integrator.gds layout/render.py
 	klayout -zz -rd gds=$(BUILD)/layout/integrator.gds -rd png=doc/integrator_layout.png -r layout/render.py
+
+# datasheet plots from the model and channel benches' records under RUN, committed
+RUN ?= build/figures
+figures:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/figures.py $(RUN) --run "$(RUN_NAME)"
 
 # gm/ID tables and the sizes written from them
 gmid: $(BUILD)/gmid/tt_nmos.csv

@@ -3,6 +3,8 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -365,7 +367,7 @@ def delivered_misses(result, reset, difference, tolerance=DIFFERENCE_TOLERANCE):
     return misses
 
 
-def agreement(results, corner, channel_figures, deck_figures):
+def agreement(results, corner, channel_figures, deck_figures, folder):
     """The model at this corner against the conversions, at the inputs they got, after a two-point fit on
     zero and three-quarter scale."""
     params = blocks.model_parameters(channel_figures, deck_figures, corner["temp"])
@@ -381,6 +383,11 @@ def agreement(results, corner, channel_figures, deck_figures):
         error = model.fit_error([results[name]["code"] for name in names], codes,
                                 anchors=(names.index("zero"), names.index("three_quarter")))
         print(f"model_error_lsb = {error:.3f}")
+    record = {"corner": corner["name"], "parameters": dataclasses.asdict(params),
+              "conversions": [{"name": name, "reset": reset, "difference": difference,
+                               "code": results[name]["code"], "model_code": code}
+                              for name, reset, difference, code in zip(names, resets, differences, codes)]}
+    (Path(folder) / "agreement.json").write_text(json.dumps(record))
 
 
 def main():
@@ -477,7 +484,7 @@ def main():
     if all(name in results for name in ("zero", "quarter", "half", "three_quarter")):
         codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
-    agreement(results, corner, channel_figures, deck_figures)
+    agreement(results, corner, channel_figures, deck_figures, folder)
     if misses:
         print("the pixel missed the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)
     if failures:

@@ -2,6 +2,8 @@
 """Model bench: block simulations at one corner and mismatch sample, then the error and noise model."""
 
 import argparse
+import dataclasses
+import json
 import os
 import sys
 import time
@@ -22,10 +24,8 @@ def print_blocks(channel, deck):
     print(f"cs_pf = {channel['cs'] * 1e12:.5f}")
     print(f"cr_pf = {channel['cr'] * 1e12:.5f}")
     print(f"cp_ff = {channel['cp'] * 1e15:.2f}")
-    print(f"ota_offset_mv = {channel['ota_offset'] * 1e3:.4f}")
-    print(f"stage1_threshold_mv = {channel['stage1_threshold'] * 1e3:.4f}")
-    print(f"stage2_threshold_mv = {channel['stage2_threshold'] * 1e3:.4f}")
-    print(f"top_charge_mv = {channel['top_charge'] * 1e3:.4f}")
+    for figure, value in channel["printed"].items():
+        print(f"{figure} = {value:.4f}")
     print(f"ota_gain_least = {min(deck['gain']):.0f}")
     print(f"ota_p2_noise_uv = {deck['ota_p2_noise'] * 1e6:.2f}")
     print(f"ota_hold_noise_uv = {deck['ota_hold_noise'] * 1e6:.2f}")
@@ -52,9 +52,10 @@ def main():
     # noise, an estimate from .noise
     budget = model.noise_budget(params)
     for source, value in budget.items():
-        if source != "total":
+        if source not in ("total", "follower_flicker"):
             print(f"# noise from {source}: {value * 1e6:.2f} uV rms at the column")
     print(f"noise_uv = {budget['total'] * 1e6:.2f}")
+    # pixel noise, outside the row
     print(f"follower_flicker_uv = {budget['follower_flicker'] * 1e6:.2f}")
 
     # the whole transfer at both ends of the reset window
@@ -71,6 +72,16 @@ def main():
     headroom = model.headroom(params, RESETS)
     print(f"zero_headroom_lsb = {headroom.zero_code}")
     print(f"full_headroom_lsb = {headroom.full_margin}")
+    record = {
+        "corner": args.corner, "temperature_c": temperature, "seed": os.environ.get("SIGNOFF_SEED"),
+        "netlist": "extracted where drawn" if os.environ.get("SIGNOFF_NETLIST") else "schematic",
+        "parameters": dataclasses.asdict(params), "noise_v": budget,
+        "linearity": [{"reset": reset, "dnl_min": record.dnl_min, "dnl_abs": record.dnl_abs,
+                       "missing": record.missing, "falls": record.falls,
+                       "codes": record.full_codes.tolist(), "dnl": record.dnl.tolist()}
+                      for reset, record in zip(RESETS, records)],
+    }
+    (folder / "model.json").write_text(json.dumps(record))
     print(f"# model CPU seconds {time.process_time() - started:.1f}; ngspice "
           f"{channel['cpu_s'] + deck['cpu_s']:.0f} CPU s")
     print(f"cpu_s = {channel['cpu_s'] + deck['cpu_s'] + time.process_time() - started:.1f}")

@@ -226,9 +226,8 @@ def units(name, output):
     return "\n".join(f"XCi{index}_{name} sum_{name} {output} cap_cmim w=16.3u l=16.3u" for index in range(1, 9))
 
 
-def block_deck(corner_name):
-    levels = " ".join(f"{level:g}" for level in GAIN_LEVELS)
-    return f"""model blocks: OTA gain curve, noise of the OTA, comparator and column
+def block_header(corner_name, title):
+    return f"""{title}
 {corners.model_lines(corner_name, CELLS)}
 .nodeset v(vbn)=0.82
 
@@ -243,12 +242,14 @@ Vrefps vrefps 0 1.6
 Rrefp vrefps vrefp 20
 Vrefns vrefns 0 0.4
 Rrefn vrefns vrefn 20
+"""
+
+
+def gain_deck(corner_name):
+    levels = " ".join(f"{level:g}" for level in GAIN_LEVELS)
+    return f"""{block_header(corner_name, "model blocks: OTA gain curve")}
 {GAIN}
-{P2_LOOP.format(ci=units('p2', 'out_p2'))}
-{HOLD_LOOP.format(ci=units('hold', 'vint'))}
-{COLUMN}
 .control
-* gain curve
 alter @vtest[acmag] = 1
 let index = 0
 foreach level {levels}
@@ -264,8 +265,19 @@ foreach level {levels}
   echo "gain_$&index = $&gain"
   let index = index + 1
 end
-alter @vtest[acmag] = 0
+quit 0
+.endc
+.end
+"""
 
+
+def block_deck(corner_name):
+    """Noise of the OTA, comparator and column, with the column's bandwidth and the preamplifier's gain."""
+    return f"""{block_header(corner_name, "model blocks: noise of the OTA, comparator and column")}
+{P2_LOOP.format(ci=units('p2', 'out_p2'))}
+{HOLD_LOOP.format(ci=units('hold', 'vint'))}
+{COLUMN}
+.control
 * fd for a {COLUMN_RESET} V column, by two Newton steps on the operating point
 setplot const
 let fd_level = 2.6
@@ -342,19 +354,29 @@ def read_spectra(path):
     return vectors.pop("frequency")[0], vectors
 
 
+# flicker generators of the kit's MOS devices, poly resistors and MIM series resistors
+FLICKER_NAMES = re.compile(r"flicker|1/f|1overf")
+
+
 def device_spectra(vectors):
     """{device: (thermal density, flicker density)} in V/sqrt(Hz) at every frequency.
 
     A device's total is the root sum of squares of its generators, and its thermal part is that total
     less its flicker generators."""
-    keys = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    devices = [key for key in keys if not any(key.startswith(other + "_") for other in keys if other != key)]
+    keys = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    generators = {}
+    for key in keys:
+        owners = [key[:index] for index, letter in enumerate(key) if letter == "_" and key[:index] in keys]
+        if owners:
+            generators.setdefault(max(owners, key=len), []).append(key)
     spectra = {}
-    for device in devices:
+    for device in sorted(keys - {key for members in generators.values() for key in members}):
         total = vectors[device][0]
         flicker = [0.0] * len(total)
-        for vector in vectors.get(device + "_flicker", []):
-            flicker = [math.hypot(one, two) for one, two in zip(flicker, vector)]
+        for key in generators.get(device, []):
+            if FLICKER_NAMES.search(key[len(device):]):
+                for vector in vectors[key]:
+                    flicker = [math.hypot(one, two) for one, two in zip(flicker, vector)]
         if any(not math.isfinite(value) or value < 0 for value in total):
             raise spice.SimulationError(f"the noise of {device} is not a positive figure")
         thermal = [math.sqrt(max(one * one - two * two, 0.0)) for one, two in zip(total, flicker)]
@@ -369,14 +391,13 @@ def integrate(frequencies, density):
                          for index in range(len(frequencies) - 1)))
 
 
-def band_noise(frequencies, spectra, include, exclude=(), part=0):
-    """rms thermal (PART 0) or flicker (1) noise of the devices whose path holds one of INCLUDE and none of
-    EXCLUDE."""
+def band_noise(frequencies, spectra, include, exclude=()):
+    """rms thermal noise of the devices whose path holds one of INCLUDE and none of EXCLUDE."""
     picked = [name for name in spectra if any(key in "." + name for key in include)
               and not any(key in "." + name for key in exclude)]
     if not picked:
         raise spice.SimulationError(f"no device matched {include} in a noise run")
-    density = [math.sqrt(sum(spectra[name][part][point] ** 2 for name in picked)) for point in range(len(frequencies))]
+    density = [math.sqrt(sum(spectra[name][0][point] ** 2 for name in picked)) for point in range(len(frequencies))]
     return integrate(frequencies, density)
 
 
@@ -452,6 +473,7 @@ def channel_figures(corner_name, folder, report=print):
         raise spice.SimulationError(f"the thresholds run printed no {', '.join(missing)}")
     values = capacitances(found, paths)
     return {
+        "printed": {figure: found[figure] for figure in THRESHOLD_FIGURES},
         "ota_offset": found["ota_offset_mv"] * 1e-3,
         "stage1_threshold": found["stage1_threshold_mv"] * 1e-3,
         "stage2_threshold": found["stage2_threshold_mv"] * 1e-3,
@@ -468,10 +490,12 @@ def channel_figures(corner_name, folder, report=print):
 
 
 def run_blocks(corner_name, folder):
-    """The block deck and its figures, with the CPU seconds it took."""
+    """The gain and noise decks and their figures, with the CPU seconds they took. The gain servo's
+    operating points cost ten times as much with the noise circuits in the same deck."""
+    gain_text, gain_seconds = spice.run(gain_deck(corner_name), folder, "gain")
     text, seconds = spice.run(block_deck(corner_name), folder, "blocks")
-    figures = block_figures(text, folder)
-    figures["cpu_s"] = seconds
+    figures = block_figures(gain_text + "\n" + text, folder)
+    figures["cpu_s"] = gain_seconds + seconds
     return figures
 
 

@@ -139,6 +139,48 @@ Thresholds bench operating point and stalls
    moves vint by about 1 uV/us. An instant step of the ramp at a clk20 fall stopped two runs, so the ramp
    steps by PWL with 1 ns edges. With the late strobe, runs that stopped took a 4 ns step limit.
 
+Model and logic
+---------------
+
+Model bench operating point failed
+   The block deck's operating point failed from the first gain point on, falling back to a transient
+   operating point that left the gain servo 0.3 V off its target. Two settings did it: the integrator loops
+   held their summing nodes at DC through 1 Tohm, too weak against gmin, and ``method=gear reltol=1e-4``
+   (the transient decks' line) made the OTA's operating point fail on its own. The loops now use 1 Gohm, as
+   the ota bench does, and the block deck keeps ngspice's defaults, since it runs no transient.
+
+Integrated noise of each device larger than the total
+   ngspice's integrated noise plot gave the column's load cascode 577 uV while the whole output had 82 uV,
+   so its per-device totals can't be added up. The bench writes the noise spectra instead, takes each
+   device's thermal density as its total less its flicker generators, integrates in Python, and fails when
+   the devices do not add up to the output spectrum within 2 % at every frequency. PSP devices list two
+   generators named _flicker, and both are taken.
+
+Top-plate charge first kept on Ci
+   The model first added the charge that the top-plate switches leave (1.15 mV per capacitor, the thresholds
+   bench's glitch_left at tt) to vint for good in every cycle. That put the zero-difference code at 320,
+   where the transistors read 166 to 195. A switch takes its charge back when it closes again in the
+   capacitor's next p2, so the model now shows it only to the comparator and the ramp. Cs stays idle after
+   the signal phase, so its last charge is kept through the final decisions and the ramp, and the window of
+   the residue is then the one that the stage-one threshold sets. The zero code came to 193.
+
+Model sweep overloaded with the reset at 1.4 V
+   Sweeping the difference to 1.2 V with the reset at 1.4 V takes the signal to 0.2 V, below vrefn and the
+   column's range, where the modulator overloads and the code jumps from 3968 to 4095. The sweep now runs to
+   the signal at vrefn, so the over-range up to 1.2 V is covered with the reset at 1.6 V.
+
+Fine count one ramp level late
+   The logic bench's F = 128 case read 2687 against 2688. The sequencer counts the decisions against levels
+   1 to 127 and then one against the parked ramp, so level 0 is never counted and F = 128 comes only from
+   what the ramp does after its last level. It stays on the list of known misses until the fine count is
+   repaired, and the model counts levels 0 to 127.
+
+Comparator fault that stopped the comparator
+   The first candidates for the noise fault tied the preamplifier's first or second-stage tail to vbp. Each
+   stopped the comparator, so the thresholds run found no flip and the model bench failed without a noise
+   figure, which is no catch. With the first-stage tail on vddd the comparator still decides (the
+   threshold difference read 2.04 mV at ff_hot) while its input noise rises to 1.7 mV at vint.
+
 Channel
 -------
 

@@ -23,21 +23,25 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - The comparator is strobed by p1 in the 3.3 V domain and its decision is registered 50 ns into the
        cycle. Stage two strobes on clk20 and registers one cycle later, a latency the sequencer removes.
      - ``channel`` bench: ``capture_margin_ns`` and the decision delay of every conversion at every corner.
-       The logic bench with the comparator's longest delay is pending.
+       ``logic`` bench (the sequencer's RTL around the real-valued channel model): the same codes with the
+       comparator's stage-one and stage-two delays at 40 ns as at 10 ns.
    * - 2. F has 129 values and D reaches 32, so bit fields placed side by side wrapped (a 1.0 V difference
        with the reset at vrefp read 27).
      - high
      - F counts 0 to 128 in eight bits, D has six bits, and the code is the sum 128 D + F saturated at 0
        and 4095.
-     - ``tests/test_measure.py`` (F = 127 and 128, D = 31 to 33, saturation). The logic bench and the model's
-       monotonic row are pending.
+     - ``logic`` bench on the sequencer's RTL: F = 0 and 127, D = 32 and 33 with saturation, and 21
+       differences from 1.0 to 1.2 V with the reset at vrefp pass. F = 128 fails (the RTL counts one ramp
+       level late, a listed miss that keeps the logic_bench row pending). The model bench's monotonic row
+       over the whole transfer. ``tests/test_measure.py`` checks only the bench's own code sum, which no
+       bench or RTL uses, so it does not cover this case.
    * - 3. The OTA offset is integrated about 17 times (15 LSB per mV), which clipped the dark code for
        offsets below -4.4 mV.
      - high
      - A pedestal cycle adds one reference charge after the integrator reset, so zero reads about 192 and
        offsets from -13 mV to +30 mV stay on scale.
-     - ``channel`` bench: the zero-scale code at every corner. The model's mismatch rows and headroom print
-       are pending.
+     - ``channel`` bench: the zero-scale code at every corner. ``model`` bench: ``zero_headroom_lsb`` and
+       ``full_headroom_lsb`` with 8 mismatch samples at every corner, beside the dnl and missing_codes rows.
    * - 4. Settling missed 80 ns at ss_cold, because the budget was worked at typical only.
      - high
      - Currents are sized at ss_cold with wcs passives (200 uS and 40 uA of slew there) and the bias uses
@@ -47,8 +51,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        code in every segment.
      - high
      - The 128 levels run from vth - 2.1 mV to vth - 147.9 mV, centred in the residue window.
-     - ``tests/test_channel_bench.py`` (the ramp's levels and edges). The model's dnl and missing_codes rows
-       are pending.
+     - ``tests/test_channel_bench.py`` (the ramp's levels and edges). ``model`` bench: dnl and
+       missing_codes rows with 8 mismatch samples at every corner (unmet where the stage-one threshold sits
+       more than 3.25 mV above the stage-two one, R10).
    * - 6. The bench pixel could not reach the top of the reset window, and its feedthrough put the column
        60 mV off target.
      - medium
@@ -64,13 +69,15 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        folded-cascode noise factor.
      - medium
      - The budget is taken at ff_hot with those terms (91 uV). The stretch row is not claimed.
-     - The model's noise row, pending.
+     - ``model`` bench: the noise row at 85 C at every corner, an estimate from .noise, with every term
+       printed.
    * - 9. Controls could change only while the phase clocks were gated, which made Cs take a 33rd signal
        sample before the final decision.
      - medium
      - The phase clocks run through the conversion and each capacitor has its own enable, set 50 ns into
        its p1.
-     - ``channel`` bench: ``inner_error_lsb``. The logic bench's cycle-by-cycle check is pending.
+     - ``channel`` bench: ``inner_error_lsb``. ``logic`` bench: each of the seven controls checked in every
+       cycle of a conversion against the cycle plan.
    * - 10. The column and the OTA settle in series in the signal phase, and no bench saw the chain.
      - medium
      - The follower has 350 uS and 30 uA at ss_cold and the chain settles within 0.05 % in p2.
@@ -80,8 +87,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - The final decision runs for three cycles, so up to three subtractions bring the residue back into
        its window. The OTA bench prints the gain up to 2.1 V beside the row.
-     - ``ota`` bench: ``gain_2v1_db``. The model sweep to full scale with the reset at both ends of its
-       window is pending.
+     - ``ota`` bench: ``gain_2v1_db``. ``model`` bench: the whole transfer with the reset at 1.4 V and at
+       1.6 V, with the gain table's range checked in every conversion.
    * - R2. A level search within 1 mV could hide or fake 3.4 LSB of common-shift error.
      - medium
      - The search brings the reset level and the reset-to-signal difference within 0.02 mV of target on the
@@ -92,7 +99,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - medium
      - start is accepted only on the clk20 rising edge 50 ns into a clk5 cycle. The ramp and the transfer
        pulse are timed from that edge.
-     - ``channel`` bench (start accepted at a known edge). The logic bench's four start phases are pending.
+     - ``channel`` bench (start accepted at a known edge). ``logic`` bench: start asserted in each of the
+       four clk20 periods of a clk5 cycle gives the same code, and a start while busy is ignored.
    * - R4. A drain-side NMOS row select left the follower in triode at the top of the reset window at
        ss_cold.
      - medium
@@ -147,8 +155,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        and the third (C3) nearly doubled a conversion's cost, so none is in the channel yet (design notes,
        *Stage-one threshold 1.2 to 3.8 mV above stage two*). The thresholds bench now also fails if the
        stage-one decision is not settled 1 ns ahead of its register edge or changes after it.
-     - ``thresholds`` bench: project rows ``ota_offset`` and ``threshold_difference``, 8 mismatch samples
-       at every corner (the second pending), and its capture check.
+     - ``model`` bench (it runs the thresholds deck): project rows ``ota_offset`` and
+       ``threshold_difference``, 8 mismatch samples at every corner (the second pending), and the deck's
+       capture check.
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
        timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
        enables a capacitor near the end of stage two would lose a p1 unseen.

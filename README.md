@@ -120,6 +120,10 @@ the list of open items in `signoff/pending`, which CI prints. There are two conf
 | `make channel CORNER=ss_cold` | the five conversions of the channel bench at one corner |
 | `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (several CPU hours each, not yet run to the end) |
 | `make crossed` | the block benches at five crossed corners, outside CI (about 15 CPU minutes) |
+| `make model CORNER=ff_hot` | the block simulations and the error and noise model at one corner, without mismatch |
+| `make logic` | the sequencer's self-checking bench and reset test in Icarus, around the real-valued channel model |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners |
+| `make figures RUN=build/figures RUN_NAME="..."` | redraws the datasheet's plots from the model and channel records under RUN, naming the run that made them (installs matplotlib) |
 | `make picture` | redraws doc/integrator_layout.png from the GDS |
 | `make test` | the tests of the project's own measurement code (pytest) |
 | `make check-sizes` | builds the gm/ID tables and checks that every circuit holds the sizes its sizing script gives |
@@ -160,11 +164,12 @@ the start of cycle 73's control edge.
 | folder | content |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; sizes written by the block's script in sizing/ |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper and the real-valued model of the analog channel |
+| flow/ | the sequencer's settings and constraints for the stock OpenROAD flow, and its run script |
 | sizing/ | the gm/ID table builder and one sizing script a block |
 | layout/ | the gdstk script that draws the integrator and its OTA, and the picture script |
-| benches/ | ngspice decks of the block benches, the bench pixel and the channel command bench |
-| conversionchannel/ | Python used by the benches and sizing: corners, ngspice runs, measurements |
+| benches/ | ngspice decks of the block benches, the bench pixel, and the channel, model, logic and flow command benches |
+| conversionchannel/ | Python used by the benches and sizing: corners, ngspice runs, measurements, block runs and the error and noise model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes, the channel bench's simulation record, crossed corners, layout picture |
+| tests/ | pytest tests, the Icarus benches in tests/logic/, inputs and the list of known logic misses in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its plots (drawn by doc/figures.py), the model, design review table, design notes, the channel bench's simulation record, crossed corners, layout picture |
