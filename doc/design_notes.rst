@@ -175,6 +175,17 @@ Fine count one ramp level late
    what the ramp does after its last level. It stays on the list of known misses until the fine count is
    repaired, and the model counts levels 0 to 127.
 
+Codes 128 k + 1 narrow or missing in the model with mismatch
+   The model bench read a least DNL of -1 LSB (up to 60 missing codes, all of the form 128 k + 1) in some
+   samples at tt, ff_hot and sf_cold. The residue window follows the stage-one threshold and the ramp the
+   stage-two one, so the window's bottom rises past ramp level 126 once the window is shifted by more than the
+   ramp's bottom margin and one level. Two effects add up. The stage-one threshold sits 1.2 to 3.8 mV above
+   the stage-two one (R10, open). The extracted wiring between the summing node and vint (17 fF) adds to Ci,
+   so a reference charge moves vint by 149.2 mV instead of 150 mV and takes 0.8 mV off the bottom margin.
+   The OTA's offset adds an eighth of itself in the final p2. Open: the strobe that removes the threshold
+   difference comes first, and the 0.8 mV either goes with a bus that keeps the summing node off vint or
+   is left to the ramp's margin.
+
 Comparator fault that stopped the comparator
    The first candidates for the noise fault tied the preamplifier's first or second-stage tail to vbp. Each
    stopped the comparator, so the thresholds run found no flip and the model bench failed without a noise

@@ -38,16 +38,27 @@ def transfer(agreements, out, run):
     chosen = [record for record in agreements if record["corner"] == "tt"] or agreements[:1]
     record = chosen[0]
     params = parameters(record)
+    conversions = record["conversions"]
     differences = np.linspace(0.0, 1.0, 2001)
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(differences * 1e3, model.transfer(params, 1.4, differences), lw=1, label="model, reset 1.4 V")
-    for conversion in record["conversions"]:
-        axis.plot(conversion["difference"] * 1e3, conversion["code"], "o", ms=4, color="C3")
-    axis.plot([], [], "o", ms=4, color="C3", label="transistors")
-    axis.set_xlabel("reset less signal at the column (mV)")
-    axis.set_ylabel("code")
-    axis.set_title(f"Transfer at {record['corner']} ({run})", fontsize=9)
-    axis.legend(fontsize=8)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.2), sharex=True, height_ratios=(2, 1))
+    upper.plot(differences * 1e3, model.transfer(params, 1.4, differences), lw=1, label="model, reset 1.4 V")
+    upper.plot([entry["difference"] * 1e3 for entry in conversions], [entry["code"] for entry in conversions],
+               "o", ms=4, color="C3", label="transistors")
+    upper.set_ylabel("code")
+    upper.set_title(f"Transfer at {record['corner']} ({run})", fontsize=9)
+    upper.legend(fontsize=8)
+
+    # transistor codes against the model's after the two-point fit on zero and three-quarter scale
+    names = [entry["name"] for entry in conversions]
+    measured = np.array([entry["code"] for entry in conversions], dtype=float)
+    modelled = np.array([entry["model_code"] for entry in conversions], dtype=float)
+    first, second = names.index("zero"), names.index("three_quarter")
+    gain = (measured[second] - measured[first]) / (modelled[second] - modelled[first])
+    fitted = measured[first] + gain * (modelled - modelled[first])
+    lower.plot([entry["difference"] * 1e3 for entry in conversions], measured - fitted, "o", ms=4, color="C3")
+    lower.axhline(0, color="k", lw=0.6)
+    lower.set_ylabel("less model (LSB)")
+    lower.set_xlabel("reset less signal at the column (mV)")
     figure.tight_layout()
     figure.savefig(out / "transfer.png", dpi=110)
 
@@ -91,14 +102,14 @@ def noise(models, out, run):
     figure.savefig(out / "noise.png", dpi=110)
 
 
-def gain(models, out, run):
-    nominal = {record["corner"]: record for record in models if not record.get("seed")}
+def gain(agreements, out, run):
+    nominal = {record["corner"]: record for record in agreements}
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         if corner in nominal:
             values = nominal[corner]["parameters"]
             axis.plot(values["gain_levels"], 20 * np.log10(values["gain"]), "o-", ms=3,
-                      label=f"{corner}, {nominal[corner]['temperature_c']:g} C")
+                      label=f"{corner}, {values['temperature_c']:g} C")
     axis.axhline(70, color="k", lw=0.6, ls="--")
     axis.set_xlabel("OTA output (V)")
     axis.set_ylabel("DC gain (dB)")
@@ -118,10 +129,11 @@ def main():
         sys.exit("name the run that made the records with --run")
     out = Path(args.out)
     models = records(args.folder, "model.json")
-    transfer(records(args.folder, "agreement.json"), out, args.run)
+    agreements = records(args.folder, "agreement.json")
+    transfer(agreements, out, args.run)
     dnl(models, out, args.run)
     noise(models, out, args.run)
-    gain(models, out, args.run)
+    gain(agreements, out, args.run)
 
 
 if __name__ == "__main__":

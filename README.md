@@ -130,8 +130,8 @@ the list of open items in `signoff/pending`, which CI prints. There are two conf
 | `make check` | the test command: packages, build, sizes, tests, then `signoff run` whole on every configuration in signoff/ |
 
 `make check` is what CI runs (`.ci/run`). It installs numpy, pytest and gdstk from PyPI and needs ngspice 45
-with d_cosim, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on
-the path.
+with d_cosim, Icarus Verilog, KLayout, Magic, Netgen, Yosys and OpenROAD, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path.
 
 ## Ports
 
