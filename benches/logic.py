@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 
 SOURCES = {
-    "logic_bench": ["rtl/sequencer.sv", "rtl/channel_model.sv", "tests/logic/logic_bench.sv"],
-    "reset_test": ["rtl/sequencer.sv", "tests/logic/reset_test.sv"],
+    "logic_bench": ["rtl/sequencer.sv", "rtl/channel_model.sv", "tests/logic/clocks.sv", "tests/logic/logic_bench.sv"],
+    "reset_test": ["rtl/sequencer.sv", "tests/logic/clocks.sv", "tests/logic/reset_test.sv"],
 }
 CHECKS = 47
 RESET_EDGES = 2400

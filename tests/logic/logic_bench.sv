@@ -80,7 +80,8 @@ module logic_bench;
 
   localparam int CHECKS_PLANNED = 47;
 
-  logic clk5 = 1'b0, clk20 = 1'b0, rst_n = 1'b0, start = 1'b0, rsb = 1'b0;
+  logic clk5, clk20;
+  logic rst_n = 1'b0, start = 1'b0, rsb = 1'b0;
   real  vdda = 3.3, vddd = 1.2, vss = 0.0, vrefp = VREFP, vrefn = VREFN;
   real  fd = 2.5, ramp = VTH;
 
@@ -100,24 +101,7 @@ module logic_bench;
       .FOLLOWER_GAIN(GAIN), .FOLLOWER_DROP(DROP)
   ) slow_stage2 (.*);
 
-  // clocks, rising edges aligned every fourth clk20 cycle
-  initial begin
-    #10;
-    forever begin
-      clk5 = 1'b1;
-      repeat (2) begin
-        clk20 = 1'b1;
-        #(CLK20_PERIOD / 2) clk20 = 1'b0;
-        #(CLK20_PERIOD / 2);
-      end
-      clk5 = 1'b0;
-      repeat (2) begin
-        clk20 = 1'b1;
-        #(CLK20_PERIOD / 2) clk20 = 1'b0;
-        #(CLK20_PERIOD / 2);
-      end
-    end
-  end
+  clocks #(.CLK20_PERIOD(CLK20_PERIOD)) clock_source (.clk5(clk5), .clk20(clk20));
 
   task automatic wait_until(input realtime when);
     if (when > $realtime) #(when - $realtime);

@@ -7,7 +7,8 @@ module reset_test;
   localparam real CLK20_PERIOD = 50.0;
   localparam int  EDGES = 2400;
 
-  logic clk5 = 1'b0, clk20 = 1'b0, rst_n = 1'b0, start = 1'b1, decision = 1'b1;
+  logic clk5, clk20;
+  logic rst_n = 1'b0, start = 1'b1, decision = 1'b1;
   logic        intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done;
   logic [11:0] code;
   logic [5:0]  coarse;
@@ -15,24 +16,7 @@ module reset_test;
 
   sequencer core (.*);
 
-  // clocks, rising edges aligned every fourth clk20 cycle
-  initial begin
-    #10;
-    forever begin
-      clk5 = 1'b1;
-      repeat (2) begin
-        clk20 = 1'b1;
-        #(CLK20_PERIOD / 2) clk20 = 1'b0;
-        #(CLK20_PERIOD / 2);
-      end
-      clk5 = 1'b0;
-      repeat (2) begin
-        clk20 = 1'b1;
-        #(CLK20_PERIOD / 2) clk20 = 1'b0;
-        #(CLK20_PERIOD / 2);
-      end
-    end
-  end
+  clocks #(.CLK20_PERIOD(CLK20_PERIOD)) clock_source (.clk5(clk5), .clk20(clk20));
 
   // decisions from a fixed-seed LFSR, start held high so that conversions follow one another
   logic [15:0] lfsr = 16'hace1;
