@@ -82,4 +82,222 @@ control edge.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below is from the clean-clone ``.ci/run`` of 2026-12-21 on commit 53acbb7 (``signoff run
+signoff/conversionchannel.toml``, 70.0 minutes on 8 cores), unless a line names another run. The OTA and the
+integrator are extracted (capacitance only) in every bench that holds them; the other blocks are schematics.
+A limit in **bold** is missed.
+
+Extracted blocks
+~~~~~~~~~~~~~~~~
+
+=======================================================  ========  ========  ========  ========  =============
+figure (limit)                                           tt        ss_cold   ff_hot    sf_cold   bench
+=======================================================  ========  ========  ========  ========  =============
+OTA DC gain, least over 0.7 to 1.9 V (at least 70 dB)    78.97     80.11     72.69     79.44     ``ota``
+OTA phase margin in p2 (at least 55 deg)                 71.9      74.2      69.7      71.2      ``ota``
+integrator settling, 0.5 V to 0.1 % (at most 80 ns)      38.6      44.3      31.5      38.6      ``settle``
+=======================================================  ========  ========  ========  ========  =============
+
+The drawn integrator passes DRC in the kit's deck and LVS (``signoff run signoff/integrator.toml`` in the
+same CI run). Its settling row stays open there only because the settle bench also needs the bias and column
+blocks, which are not drawn.
+
+Schematic blocks
+~~~~~~~~~~~~~~~~
+
+=======================================================  ========  ========  ========  ========  =============
+figure (limit)                                           tt        ss_cold   ff_hot    sf_cold   bench
+=======================================================  ========  ========  ========  ========  =============
+bias start-up after the supply reaches 3.0 V (10 us)     0         0         0         0         ``startup``
+follower gain at a 1.6 V column (at least 0.8)           0.861     0.859     0.863     0.863     ``column``
+vdda less fd for a 1.6 V column (at least 100 mV)        668       301       1026      944       ``column``
+load margin over vdsat at a 0.4 V column (25 mV)         42.5      35.6      48.7      47.0      ``column``
+=======================================================  ========  ========  ========  ========  =============
+
+Whole channel on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``channel`` bench converts five column levels at each corner, each a whole 108-cycle conversion in ngspice
+with the sequencer's RTL in d_cosim, the bench pixel and the shared ramp through 1 kohm. The reset is at 1.4 V
+for zero, quarter, half and three-quarter scale, and at 1.6 V for the second half-scale conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - codes at 0, 1/4, 1/2, 3/4 scale
+     - 195, 1048, 1902, 2753
+     - 191, 1043, 1896, 2747
+     - 196, 1050, 1905, 2757
+     - 209, 1062, 1917, 2769
+   * - code at 1/2 scale, reset 1.6 V
+     - 1901
+     - 1895
+     - 1904
+     - 1916
+   * - inner codes off the line through 0 and 3/4 scale (6 LSB)
+     - 1.667
+     - 1.000
+     - 1.667
+     - 1.333
+   * - common 0.2 V shift at half scale (2 LSB)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - half less zero scale (1666 to 1748 LSB at tt)
+     - 1707
+     - 1705
+     - 1709
+     - 1708
+   * - power over a conversion (1.2 mW at tt)
+     - 0.839 mW
+     - 0.574 mW
+     - 1.223 mW
+     - 0.836 mW
+   * - model codes at the same inputs
+     - 194, 1047, 1901, 2754; 1901
+     - 193, 1046, 1900, 2753; 1900
+     - 195, 1048, 1902, 2755; 1902
+     - 195, 1047, 1902, 2754; 1901
+   * - model against transistors after a two-point fit (3 LSB)
+     - 1.334
+     - 0.667
+     - 1.333
+     - 0.667
+   * - delivered difference off target (0.05 mV)
+     - **0.26**
+     - **0.19**
+     - **0.30**
+     - **0.14**
+   * - CPU seconds a conversion, 20 sharing 8 cores
+     - 1107 to 1183
+     - 1098 to 1142
+     - 1176 to 1202
+     - 1163 to 1203
+
+The power is that of vdda and vddd over a conversion. The sequencer runs as RTL, so its own power is not in
+the figure. Each conversion measures the pixel levels it actually got, and the delivered difference is still
+off its 0.05 mV target by up to 0.3 mV, about 1 LSB, which every code above carries.
+
+.. image:: transfer.png
+   :alt: code against the difference at tt, model transfer and transistor points
+
+Model
+~~~~~
+
+The model follows the conversion cycle by cycle with figures that the ``model`` bench simulates at the corner
+(*Error and noise model*). The noise row is taken at 85 C without mismatch. DNL, missing codes and
+monotonicity are taken over the whole transfer, every code, with the reset at 1.4 V and 1.6 V, for 8 mismatch
+samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+   * - input-referred thermal noise at 85 C (150 uV)
+     - 104.6
+     - 101.3
+     - 108.6
+     - 105.2
+   * - least DNL over 8 samples (at least -0.9 LSB)
+     - **-1**
+     - -0.32
+     - **-1**
+     - **-1**
+   * - missing codes, most in a sample (0)
+     - **30**
+     - 0
+     - **60**
+     - **60**
+   * - code falls as the difference grows (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - largest DNL magnitude (stretch, 0.5 LSB)
+     - **3.03**
+     - **2.26**
+     - **4.12**
+     - **4.11**
+   * - OTA offset over 8 samples (-13 to +30 mV)
+     - -3.2 to 3.0
+     - -3.1 to 3.1
+     - -3.2 to 2.9
+     - -3.1 to 3.1
+   * - stage-one less stage-two threshold (2.1 mV)
+     - **2.06 to 2.23**
+     - 1.15 to 1.33
+     - **3.14 to 3.79**
+     - **3.47 to 3.50**
+   * - least zero-difference code over the samples
+     - 140
+     - 140
+     - 140
+     - 141
+   * - least distance of the 1.0 V code from 4095
+     - 438
+     - 438
+     - 439
+     - 437
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis. At tt and 85 C it is made
+of Cs kT/C 39.2 uV, Cr kT/C 40.5 uV, the OTA in p2 64.6 uV, Ci's reset 9.8 uV, the OTA holding vint at the
+ramp crossing 34.3 uV, the comparator 40.5 uV and the column's bias and load 25.9 uV. The stretch row of
+90 uV is missed (101 to 109 uV). The follower's flicker noise through CDS, pixel noise outside the row, adds
+37 uV.
+
+The missing codes are all of the form 128 k + 1. They appear where the stage-one threshold sits too far above
+the stage-two one (the open threshold row) together with the 0.8 mV that Ci's extracted wiring takes from the
+reference step (design notes). Monotonicity holds in every sample.
+
+.. image:: noise.png
+   :alt: noise by source at 85 C at every corner
+
+.. image:: dnl.png
+   :alt: DNL against code for the mismatch samples at ff_hot
+
+.. image:: ota_gain.png
+   :alt: OTA gain against output level at every corner
+
+Logic
+~~~~~
+
+=======================================================  ==========  =======================================
+figure (limit)                                           value       run
+=======================================================  ==========  =======================================
+failed checks of the self-checking bench (0)             **1**       ``logic`` bench, 47 checks in Icarus
+unknown output bits after reset (0)                      0           ``logic`` bench, 2400 clk20 edges
+worst setup slack, slow and fast, 5 % derate (0 ns)      15.04       ``flow`` bench, routed
+worst hold slack, slow and fast, 5 % derate (0 ns)       0.134       ``flow`` bench, routed
+violations after detailed routing (0)                    0           ``flow`` bench
+=======================================================  ==========  =======================================
+
+The failed check is F = 128: the sequencer counts one ramp level late, so a residue above the first level
+reads F = 127. The sequencer takes 361 cells in the kit's stock OpenROAD flow, timed with the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+
+Layout
+~~~~~~
+
+.. image:: integrator_layout.png
+   :alt: the integrator and its OTA
+
+The integrator is drawn with its OTA as a cell of its own. The twelve capacitor units stand in one row
+(dummy, four Ci, Cs, Cr, four Ci, dummy), so Cs and Cr sit at the centre, and the OTA's input pair is drawn
+ABBA with dummies.
+
+What is missed
+--------------
+
+The delivered difference, the threshold difference, DNL and missing codes with mismatch, the logic bench's
+F = 128 case and the integrator configuration's settling row are open in ``signoff/pending``. The stretch rows
+(noise at most 90 uV, DNL within 0.5 LSB) are missed and gate nothing.

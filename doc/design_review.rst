@@ -171,6 +171,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        block bench checks the two cells on their own (medium); both stages then depend on clk20's duty
        cycle, the levelshift bench's current figure rises, and the logic bench and the flow must cover the
        new output (low).
+     - medium
      - Not adopted, because the channel bench then stopped in some conversions with "timestep too small"
        (design notes). The trial read the stage-one decision 1 ns ahead of its register edge in the
        thresholds bench and found it settled at every corner.
@@ -184,6 +185,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        edge follows the strobe's rise by only about 1.2 ns plus the comparator's delay at ff_hot (low); the
        first stage-two edge gets no fresh strobe (low, not new); the stage-one strobe lands about 2 ns
        after clk20's fall, where the ramp steps in stage two (low). No high fault was found.
+     - medium
      - Not adopted. It met the row at every corner, but the first 6 us of a tt conversion cost 521 CPU
        seconds against 282 with the p1 strobe (110,160 Newton iterations against 65,371), because clk20
        now toggles the flop at every edge in stage one and the strobe path switches on its own 25 ns into

@@ -45,7 +45,7 @@ def transfer(agreements, out, run):
     upper.plot([entry["difference"] * 1e3 for entry in conversions], [entry["code"] for entry in conversions],
                "o", ms=4, color="C3", label="transistors")
     upper.set_ylabel("code")
-    upper.set_title(f"Transfer at {record['corner']} ({run})", fontsize=9)
+    upper.set_title(f"Transfer at {record['corner']}\n{run}", fontsize=8)
     upper.legend(fontsize=8)
 
     # transistor codes against the model's after the two-point fit on zero and three-quarter scale
@@ -76,7 +76,7 @@ def dnl(models, out, run):
     axis.set_xlabel("code")
     axis.set_ylabel("DNL (LSB)")
     axis.axhline(-0.9, color="k", lw=0.6, ls="--")
-    axis.set_title(f"DNL with mismatch at {corner}, reset 1.6 V ({run})", fontsize=9)
+    axis.set_title(f"DNL with mismatch at {corner}, reset 1.6 V\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "dnl.png", dpi=110)
 
@@ -96,7 +96,7 @@ def noise(models, out, run):
     axis.set_xticks(np.arange(len(sources)) + 0.4 - width / 2, [source.replace("_", " ") for source in sources],
                     rotation=30, fontsize=7)
     axis.set_ylabel("uV rms at the column")
-    axis.set_title(f"Thermal noise by source at 85 C, an estimate from .noise ({run})", fontsize=9)
+    axis.set_title(f"Thermal noise by source at 85 C, an estimate from .noise\n{run}", fontsize=8)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "noise.png", dpi=110)
@@ -113,7 +113,7 @@ def gain(agreements, out, run):
     axis.axhline(70, color="k", lw=0.6, ls="--")
     axis.set_xlabel("OTA output (V)")
     axis.set_ylabel("DC gain (dB)")
-    axis.set_title(f"OTA gain against output level ({run})", fontsize=9)
+    axis.set_title(f"OTA gain against output level\n{run}", fontsize=8)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "ota_gain.png", dpi=110)

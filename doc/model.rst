@@ -79,8 +79,8 @@ and printed outside the row. ngspice's integrated noise of each device does not 
 (design notes), so the bench integrates the spectra itself and fails when the devices do not add up to the
 output spectrum within 2 %.
 
-Convergence. At tt, schematic (``python3 benches/model.py --corner tt`` with the block deck's band changed
-by hand), 40 points a decade from 10 Hz to 100 GHz against 10 a decade from 100 Hz to 10 GHz moved the OTA's
+Convergence. At tt, schematic (the block deck of ``benches/model.py --corner tt`` with its band changed by hand,
+run before the gain curve moved to a deck of its own, which moved the column term by 3 %), 40 points a decade from 10 Hz to 100 GHz against 10 a decade from 100 Hz to 10 GHz moved the OTA's
 p2 noise from 122.3 to 125.7 uV, the hold and comparator terms by 0.4 %, the column by 0.1 % and the flicker
 coefficient by 4e-9 relative, so the total input noise moves by under 1 uV of 97.5 uV.
 

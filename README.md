@@ -25,8 +25,10 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
 ## Results
 
 The integrator and its OTA are drawn (below), and their rows are simulated on the extracted netlist; every other
-block is a schematic. Block figures come from the clean-clone `.ci/run` of 2026-12-21 (`signoff run
-signoff/conversionchannel.toml`), with the OTA and the integrator extracted (capacitance only).
+block is a schematic. Every figure here comes from the clean-clone `.ci/run` of 2026-12-21 on commit 53acbb7
+(`signoff run signoff/conversionchannel.toml`, 70.0 minutes on 8 cores), with the OTA and the integrator
+extracted (capacitance only), unless it names another run. The datasheet (doc/datasheet.rst) has the same
+figures with their plots.
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
@@ -44,24 +46,22 @@ signoff/conversionchannel.toml`), with the OTA and the integrator extracted (cap
 The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the start-up
 device removed it stays at zero current and the bench fails.
 
-The whole channel converts on transistors. The tt column is from `make channel CORNER=tt`, on the schematic;
-the other corners are from `signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`,
-with the integrator extracted. The clean-clone `.ci/run` repeated those three corners exactly and read, at tt
-with the integrator extracted, 195, 1048, 1902, 2753 and 1901 (inner error 1.667 LSB, shift 1 LSB, half less
-zero 1707 LSB, 0.839 mW, delivered difference off by 0.26 mV), at 1331 to 1359 CPU seconds a conversion.
+The whole channel converts on transistors. The `channel` bench converts five column levels at each corner,
+each a whole conversion with the sequencer's RTL in d_cosim, and runs the model at the same corner beside them.
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 166, 1020, 1870, 2720 | 191, 1043, 1896, 2747 | 196, 1050, 1905, 2757 | 209, 1062, 1917, 2769 |
-| code at 1/2 scale, reset 1.6 V | 1869 | 1895 | 1904 | 1916 |
-| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 2.667 | 1.000 | 1.667 | 1.333 |
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 195, 1048, 1902, 2753 | 191, 1043, 1896, 2747 | 196, 1050, 1905, 2757 | 209, 1062, 1917, 2769 |
+| code at 1/2 scale, reset 1.6 V | 1901 | 1895 | 1904 | 1916 |
+| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 1.667 | 1.000 | 1.667 | 1.333 |
 | common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | 1 | 1 |
-| half scale less zero scale (1666 to 1748 LSB at tt) | 1704 | 1705 | 1709 | 1708 |
+| half scale less zero scale (1666 to 1748 LSB at tt) | 1707 | 1705 | 1709 | 1708 |
 | power over one conversion (at most 1.2 mW at tt) | 0.839 | 0.574 | 1.223 | 0.836 |
-| settled vint (project rows, 0.75 V to 1.85 V) | 0.793 to 1.792 | 0.805 to 1.795 | 0.824 to 1.801 | 0.830 to 1.798 |
-| delivered difference off target (project row, at most 0.05 mV) | **0.25, unmet** | **0.19, unmet** | **0.30, unmet** | **0.14, unmet** |
+| model against transistors after a two-point fit (at most 3 LSB) | 1.334 | 0.667 | 1.333 | 0.667 |
+| settled vint (project rows, 0.75 V to 1.85 V) | 0.814 to 1.794 | 0.805 to 1.795 | 0.824 to 1.801 | 0.830 to 1.798 |
+| delivered difference off target (project row, at most 0.05 mV) | **0.26, unmet** | **0.19, unmet** | **0.30, unmet** | **0.14, unmet** |
 | stage-one capture margin before the 50 ns edge | 40.0 ns | 38.7 ns | 40.9 ns | 41.6 ns |
-| CPU seconds a conversion, 20 to 25 sharing 8 cores | 1093 to 1123 | 1316 to 1346 | 1364 to 1396 | 1382 to 1423 |
+| CPU seconds a conversion, 20 sharing 8 cores | 1107 to 1183 | 1098 to 1142 | 1176 to 1202 | 1163 to 1203 |
 
 Each conversion checks what the pixel delivered. fd's mean at the instants where Cs is away from the column is
 compared with the level search's, and the bench fails when the reset level is off by more than 1 mV or the
@@ -70,25 +70,48 @@ up to 0.22 mV high in the reset phase), so every channel figure above carries up
 bench's own error. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
 power is not in the figure.
 
-The `thresholds` bench measures the OTA's offset and the comparator's two thresholds with 8 mismatch samples
-at every corner. At tt (`signoff sim signoff/conversionchannel.toml thresholds --corner tt --samples 8`, with
-the integrator extracted) the offset is -3.2 to +3.0 mV (row: -13 to +30 mV) and the stage-one threshold sits
-2.06 to 2.23 mV above the stage-two one, **over the 2.1 mV row** (1.15 to 3.79 mV over the four corners in the
-clean-clone CI run). Every stage-one decision was settled 1 ns ahead of its register edge. Three later strobes
-met the row in trials and are described in the design notes; none is in the channel yet.
+The `model` bench simulates the blocks at each corner and mismatch sample (the thresholds transient of the
+channel for the offsets, thresholds and capacitors, and AC decks for the OTA's gain curve and the noise), then
+runs the error and noise model over the whole transfer (doc/model.rst). It took 114 to 161 CPU seconds a
+sample in the CI run.
+
+| model bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| input-referred thermal noise at 85 C, an estimate from .noise (at most 150 uV) | 104.6 | 101.3 | 108.6 | 105.2 |
+| least DNL over 8 mismatch samples (at least -0.9 LSB) | **-1, unmet** | -0.32 | **-1, unmet** | **-1, unmet** |
+| missing codes, most in a sample (none) | **30, unmet** | 0 | **60, unmet** | **60, unmet** |
+| code falls over the transfer (none) | 0 | 0 | 0 | 0 |
+| OTA offset over 8 samples (project row, -13 to +30 mV) | -3.2 to 3.0 | -3.1 to 3.1 | -3.2 to 2.9 | -3.1 to 3.1 |
+| stage-one less stage-two threshold (project row, within 2.1 mV) | **2.06 to 2.23** | 1.15 to 1.33 | **3.14 to 3.79** | **3.47 to 3.50** |
+| least zero-difference code, least distance of the 1.0 V code from 4095 | 140, 438 | 140, 438 | 140, 439 | 141, 437 |
+
+The stretch rows are missed: the noise is 101 to 109 uV against 90, and the largest DNL magnitude is 2.3 to
+4.1 LSB against 0.5. Every missing code is of the form 128 k + 1. The residue window is set by the stage-one
+threshold and the ramp by the stage-two one, and the codes 128 k + 1 vanish once their difference, with the
+0.8 mV that Ci's extracted wiring takes from each reference step, passes the ramp's bottom margin and one level
+(doc/design_notes.rst).
+
+| logic and flow figure (limit) | value | bench |
+|---|---|---|
+| failed checks of the self-checking bench (none) | **1 of 47, unmet** | `logic`, Icarus |
+| unknown output bits after reset (none) | 0 in 2400 clk20 edges | `logic`, Icarus |
+| worst setup slack at the slow and fast corners, 5 % derate (at least 0) | 15.04 ns | `flow`, routed |
+| worst hold slack at the slow and fast corners, 5 % derate (at least 0) | 0.134 ns | `flow`, routed |
+| violations after detailed routing (none) | 0 | `flow` |
+
+The failed check is F = 128: the sequencer counts the ramp decisions one level late, so a residue above the
+first level reads F = 127 (code 2687 against 2688). It stays in the bench as a listed miss.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference (above), the threshold
-difference, the integrator configuration's settling row (met, but its bench needs the undrawn bias and
-column), the model and its rows (noise, DNL, missing codes, monotonicity, agreement), the logic bench and reset
-test, the flow, two planted faults, and CI's time. A conversion costs about 1100 CPU seconds against an aim of
-400, and `.ci/run` on a clean clone of 2026-12-21 took 76.0 minutes and 571 CPU minutes on 8 cores (1310 to
-1428 CPU seconds a conversion, with ten conversions outside CI running beside it at the lowest priority)
-against the 30 minutes CI aims at, so it
-would not fit CI's 120 minutes on a 2-core machine. The codes have not yet been
-compared with a run ten times tighter (`make exact`, started twice and not finished; it needs several CPU hours
-a conversion).
+These stand in `signoff/pending`, which CI prints: the delivered difference and the threshold difference
+(above), DNL and missing codes with mismatch, the logic bench's F = 128 case, the integrator configuration's
+settling row (met, but its bench needs the undrawn bias and column), the stage-one threshold after a
+subtracting final decision, and CI's time. A conversion costs about 1100 CPU seconds against an aim of 400, and
+`.ci/run` on a clean clone of 2026-12-21 took 70.0 minutes and 527 CPU minutes on 8 cores against the 30
+minutes CI aims at, so it would not fit CI's 120 minutes on a 2-core machine. The codes have been compared with
+runs ten times tighter in reltol and in the step limit (doc/simulation.rst), but not yet in abstol, vntol and
+chgtol.
 
 ## Layout
 
