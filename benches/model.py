@@ -26,6 +26,8 @@ def print_blocks(channel, deck):
     print(f"cp_ff = {channel['cp'] * 1e15:.2f}")
     for figure, value in channel["printed"].items():
         print(f"{figure} = {value:.4f}")
+    # stimulus the noise deck's column actually got
+    print(f"column_level_v = {deck['column_level']:.4f}")
     print(f"ota_gain_least = {min(deck['gain']):.0f}")
     print(f"ota_p2_noise_uv = {deck['ota_p2_noise'] * 1e6:.2f}")
     print(f"ota_hold_noise_uv = {deck['ota_hold_noise'] * 1e6:.2f}")

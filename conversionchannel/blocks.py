@@ -459,6 +459,7 @@ def block_figures(text, folder):
         "flicker_coefficient": sum(products) / len(products),
         "column_corner": 2 * math.pi * found["column_corner_hz"],
         "preamp_gain": gain,
+        "column_level": found["column_level"],
     }
 
 

@@ -149,6 +149,11 @@ Model bench operating point failed
    (the transient decks' line) made the OTA's operating point fail on its own. The loops now use 1 Gohm, as
    the ota bench does, and the block deck keeps ngspice's defaults, since it runs no transient.
 
+Gain servo ten times slower beside the noise circuits
+   With the OTA's gain servo in the same deck as the noise circuits, its 15 operating points took 18 of the
+   deck's 20 CPU seconds at tt. In a deck of its own with the bias alone they take 1.9 s, so the gain curve
+   and the noise now run as two decks, 6.4 s in all, which saves about 20 CPU minutes over CI's 36 model runs.
+
 Integrated noise of each device larger than the total
    ngspice's integrated noise plot gave the column's load cascode 577 uV while the whole output had 82 uV,
    so its per-device totals can't be added up. The bench writes the noise spectra instead, takes each
