@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any design work by reviewers who had not written it and had only the
 specification and the architecture. They worked concrete cases by hand and with small scripts of its charge
 equations; nothing was simulated at that stage. A second reading of the fixed architecture added cases R1 to
-R4, and a reading of the landed schematic design added R5 to R10. Changes of a block's architecture get a
+R4, and a reading of the landed schematic design added R5 to R10, and a reading of the RTL, netlists and benches of
+the landed extracted design added R11 to R15. Changes of a block's architecture get a
 review of their own from a reviewer given only the specification and the change (C1 onwards). The table keeps
 each failing case, how bad it was, what the design now does, and the run or test that covers it. "Pending"
 means the covering part is not built yet and stands in ``signoff/pending``.
@@ -30,11 +31,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - F counts 0 to 128 in eight bits, D has six bits, and the code is the sum 128 D + F saturated at 0
        and 4095.
-     - ``logic`` bench on the sequencer's RTL: F = 0 and 127, D = 32 and 33 with saturation, and 21
-       differences from 1.0 to 1.2 V with the reset at vrefp pass. F = 128 fails (the RTL counts one ramp
-       level late, a listed miss that keeps the logic_bench row pending). The model bench's monotonic row
-       over the whole transfer. ``tests/test_measure.py`` checks only the bench's own code sum, which no
-       bench or RTL uses, so it does not cover this case.
+     - ``logic`` bench on the sequencer's RTL: F = 0, 1, 127 and 128 under a ramp that parks at vth after
+       its last level and under one that holds it, D = 32 and 33 with saturation, and 21 differences from
+       1.0 to 1.2 V with the reset at vrefp. The model bench's monotonic row over the whole transfer.
    * - 3. The OTA offset is integrated about 17 times (15 LSB per mV), which clipped the dark code for
        offsets below -4.4 mV.
      - high
@@ -158,6 +157,15 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - ``model`` bench (it runs the thresholds deck): project rows ``ota_offset`` and
        ``threshold_difference``, 8 mismatch samples at every corner (the second pending), and the deck's
        capture check.
+   * - R11. The fine count started one clk20 edge late, so it counted ramp levels 1 to 127 and then one
+       decision against whatever the ramp did after its last level. A residue above level 0 read F = 127,
+       and a ramp that holds its last level one period longer added 1 to every code.
+     - high
+     - The tick edge that enters stage two is edge 0, so the count clears to 1 there and the decisions on
+       edges 2 to 129 are those of levels 0 to 127. The ramp after its last level is never counted.
+     - ``logic`` bench on the sequencer's RTL: f_0, f_1, f_127 and f_128, each under a ramp that parks
+       after its last level and under one that holds it. The present RTL passes all eight; the RTL before
+       the fix failed f_128, f_1_hold and f_127_hold.
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
        timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
        enables a capacitor near the end of stage two would lose a p1 unseen.

@@ -36,6 +36,7 @@ module sequencer (
   localparam int unsigned LAST        = 107;
 
   // stage two, in clk20 edges from the tick of RAMP_FIRST
+  // Ramp level i steps in half a period before edge i + 1, is strobed there and registered on edge i + 2.
   localparam int unsigned COUNT_FIRST = 2;
   localparam int unsigned COUNT_LAST  = 129;
   localparam int unsigned SUM_EDGE    = 130;
@@ -139,8 +140,9 @@ module sequencer (
             subtract <= decision;
             coarse   <= coarse + {5'b0, decision};
           end else if (cycle + 1 == RAMP_FIRST) begin
+            // The stage-two block first runs on the next edge, which is edge 1.
             stage2     <= 1'b1;
-            edge_count <= '0;
+            edge_count <= 8'd1;
           end
         end
       end

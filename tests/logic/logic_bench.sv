@@ -78,7 +78,7 @@ module logic_bench;
   localparam real DROP = 0.99;
   localparam real THRESHOLD = VTH + COMPARATOR_OFFSET;
 
-  localparam int CHECKS_PLANNED = 47;
+  localparam int CHECKS_PLANNED = 52;
 
   logic clk5, clk20;
   logic rst_n = 1'b0, start = 1'b0, rsb = 1'b0;
@@ -179,6 +179,9 @@ module logic_bench;
   end
 
   // shared ramp: parked at vth, then 128 levels stepping on clk20 falling edges from cycle 73
+  // With ramp_holds the last level stays until the conversion's end, which the sequencer must not count.
+  bit ramp_holds = 1'b0;
+
   always @(conversion_started) begin : ramp_levels
     realtime first_step;
     first_step = accept_time + 73 * CLK5_PERIOD + CLK20_PERIOD / 2;
@@ -187,6 +190,7 @@ module logic_bench;
       ramp = VTH - RAMP_FIRST - RAMP_STEP * level;
     end
     wait_until(first_step + 128 * CLK20_PERIOD);
+    if (ramp_holds) wait_until(cycle_start(CYCLES) + 100.0);
     ramp = VTH;
   end
 
@@ -384,13 +388,21 @@ module logic_bench;
             $sformatf("taken %0.0f ns after start, %s", busy_rose - started_at, outcome()));
     end
 
-    // ends of the fine count
-    difference = difference_for(5, THRESHOLD - (0.15 + RAMP_FIRST + 127 * RAMP_STEP) / 2);
-    convert_and_check("f_0", 1.5, 1.5 - difference, 5, 0, code);
-    difference = difference_for(12, THRESHOLD - RAMP_FIRST - RAMP_STEP / 2);
-    convert_and_check("f_127", 1.5, 1.5 - difference, 12, 127, code);
-    difference = difference_for(20, THRESHOLD - RAMP_FIRST / 2);
-    convert_and_check("f_128", 1.5, 1.5 - difference, 20, 128, code);
+    // ends of the fine count, under a ramp that parks after its last level and one that holds it
+    for (int hold = 0; hold < 2; hold++) begin
+      string suffix;
+      ramp_holds = hold;
+      suffix = hold ? "_hold" : "";
+      difference = difference_for(5, THRESHOLD - (0.15 + RAMP_FIRST + 127 * RAMP_STEP) / 2);
+      convert_and_check({"f_0", suffix}, 1.5, 1.5 - difference, 5, 0, code);
+      difference = difference_for(8, THRESHOLD - RAMP_FIRST - 127 * RAMP_STEP + 0.3e-3);
+      convert_and_check({"f_1", suffix}, 1.5, 1.5 - difference, 8, 1, code);
+      difference = difference_for(12, THRESHOLD - RAMP_FIRST - RAMP_STEP / 2);
+      convert_and_check({"f_127", suffix}, 1.5, 1.5 - difference, 12, 127, code);
+      difference = difference_for(20, THRESHOLD - RAMP_FIRST / 2);
+      convert_and_check({"f_128", suffix}, 1.5, 1.5 - difference, 20, 128, code);
+    end
+    ramp_holds = 1'b0;
 
     // coarse counts past the code's range, reset at vrefp
     convert_and_check("d_32", VREFP, VREFP - difference_for(32, THRESHOLD - 0.075), 32, -1, code);
