@@ -27,6 +27,6 @@ XM10 na mirror vss vss sg13_hv_nmos w=40.2u l=3u ng=4 ; mirror, unit vgs
 XM11 nb mirror vss vss sg13_hv_nmos w=40.2u l=3u ng=4 ; mirror, unit vgs
 
 * load compensation
-XCc out vss cap_cmim w=19.9u l=19.9u ; 600 fF, p1 and reset margin
+XCc out vss cap_cmim w=27u l=27u ; 1.1 pF, p1 and reset margin
 
 .ends ota

@@ -17,7 +17,7 @@ PIN_TYPE = 2
 
 # switch and capacitor sizes, from the schematics
 UNIT = 16.3
-CC_SIDE = 19.9
+CC_SIDE = 27.0
 SWITCH_L = 0.45
 
 # width of the OTA's rows and ties

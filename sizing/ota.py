@@ -31,7 +31,7 @@ NMOS_CASCODE_LENGTH = 2.0
 MIRROR_LENGTH = 3.0
 
 # load capacitor, square cap_cmim at 1.5 fF/um2 and 40 aF/um of edge
-LOAD_CAP = 600e-15
+LOAD_CAP = 1.1e-12
 
 
 def vgs_at(table, length, density):
