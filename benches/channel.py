@@ -6,6 +6,7 @@ import concurrent.futures
 import dataclasses
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -273,9 +274,26 @@ meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
 meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
 {reads}
 wrdata waves.txt v(clk5) v(decision) v(col) v(xchannel.vint) v(fd)
+inventory
+rusage all
 .endc
 .end
 """
+
+
+def cost(text):
+    """MOS devices of the deck and ngspice's own transient counts, from inventory and rusage."""
+    counts = {}
+    for key, pattern in (("mos", r"(?m)^PSP103VA:\s*(\d+)\s*$"),
+                         ("iterations", r"(?m)^Transient iterations = (\d+)\s*$"),
+                         ("timepoints", r"(?m)^Transient timepoints = (\d+)\s*$"),
+                         ("rejected", r"(?m)^Rejected timepoints = (\d+)\s*$")):
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise spice.SimulationError(f"the log gives {len(found)} lines of {key}, not one")
+        counts[key] = int(found[0])
+    counts["evaluations"] = counts["mos"] * counts["iterations"]
+    return counts
 
 
 def read_waves(path, signals=5):
@@ -321,6 +339,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     if text is None:
         raise spice.SimulationError(f"{folder}: every attempt stopped with 'timestep too small'")
     found = spice.values(text)
+    counts = cost(text)
     vddd = corner["vddd"]
     try:
         bits = [found[f"bit{index}"] for index in range(7, 27)]
@@ -347,6 +366,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     settled += [value for time, value in zip(times, vint) if ramp_from <= time <= ramp_to]
     return {
         "solver": f"{solver or 'sparse'}" + ("" if step_factor == 1.0 else f", step limit x{step_factor:g}"), "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
+        **counts,
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
         "reset": mean(RESET_AWAY), "signal": mean(SIGNAL_AWAY),
         "fd_reset": mean(RESET_AWAY, fd), "fd_signal": mean(SIGNAL_AWAY, fd),
@@ -469,6 +489,11 @@ def main():
     for name in results:
         print(f"code_{name} = {results[name]['code']}")
         print(f"cpu_s_{name} = {results[name]['cpu_s']:.1f}")
+        print(f"mos_{name} = {results[name]['mos']}")
+        print(f"iterations_{name} = {results[name]['iterations']}")
+        print(f"timepoints_{name} = {results[name]['timepoints']}")
+        print(f"rejected_{name} = {results[name]['rejected']}")
+        print(f"evaluations_{name} = {results[name]['evaluations']}")
         print(f"difference_mv_{name} = {(results[name]['delivered_reset'] - results[name]['delivered_signal']) * 1e3:.4f}")
     print(f"delivered_reset_error_mv = {reset_error * 1e3:.4f}")
     print(f"delivered_difference_error_mv = {difference_error * 1e3:.4f}")
