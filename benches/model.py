@@ -74,6 +74,14 @@ def main():
     headroom = model.headroom(params, RESETS)
     print(f"zero_headroom_lsb = {headroom.zero_code}")
     print(f"full_headroom_lsb = {headroom.full_margin}")
+
+    # settled vint, and the OTA offsets that keep it where the ota bench checks the gain
+    low, high = model.vint_range(params, RESETS)
+    window = model.offset_window(params, RESETS)
+    print(f"vint_settled_low_v = {low:.4f}")
+    print(f"vint_settled_high_v = {high:.4f}")
+    print(f"offset_window_low_mv = {window.low * 1e3:.3f}")
+    print(f"offset_window_high_mv = {window.high * 1e3:.3f}")
     record = {
         "corner": args.corner, "temperature_c": temperature, "seed": os.environ.get("SIGNOFF_SEED"),
         "netlist": "extracted where drawn" if os.environ.get("SIGNOFF_NETLIST") else "schematic",

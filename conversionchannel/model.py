@@ -2,7 +2,7 @@
 
 import math
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -30,11 +30,16 @@ TEMPERATURE_RANGE = (-60.0, 200.0)
 NOISE_LIMIT = 10e-3
 INTERVAL_RANGE = (1e-9, 1.0)
 
+# settled vint range where the ota bench holds the gain row, and the offsets that the pedestal keeps on scale
+GAIN_CHECKED = (0.7, 1.9)
+OFFSET_BOUNDS = (-13e-3, 30e-3)
+
 # solver and sweep settings
 NEWTON_STEPS = 4
 RESIDUAL_LIMIT = 1e-12
 GRID_PER_LSB = 16
 BISECTION_STEPS = 7
+OFFSET_BISECTION_STEPS = 12
 
 
 def _part(cycle):
@@ -378,8 +383,7 @@ def convert(params, reset, difference):
         np.minimum(low, held, out=low)
         np.maximum(high, held, out=high)
 
-    # We count every level from 0 to 127 as specified. The sequencer's count window today sits one level late
-    # (level 0 is not counted and one decision against the parked ramp is), so its F can differ by one.
+    # F counts the levels from 0 to 127 that lie below the residue, as the sequencer does.
     levels = np.sort(ramp_levels(p))
     fine = np.searchsorted(levels, held - p.stage2_threshold, side="left")
 
@@ -493,6 +497,52 @@ def headroom(params, resets=(1.4, 1.6)):
     zero = transfer(params, resets, 0.0)
     full = transfer(params, resets, FULL_SCALE)
     return Headroom(zero_code=int(zero.min()), full_margin=int((FULL_CODE - full).min()))
+
+
+def vint_range(params, resets=(1.4, 1.6), top=FULL_SCALE, points=201):
+    """Lowest and highest settled vint over conversions from zero to top (V) at each reset level."""
+    resets = np.asarray(resets, dtype=float)
+    if resets.ndim != 1 or len(resets) == 0:
+        raise ValueError(f"resets = {resets!r} is not a list of levels")
+    result = convert(params, resets[:, None], np.linspace(0.0, _number("top", top), points)[None, :])
+    return float(result.vint_low.min()), float(result.vint_high.max())
+
+
+@dataclass(frozen=True)
+class OffsetWindow:
+    low: float
+    high: float
+
+
+def offset_window(params, resets=(1.4, 1.6), checked=GAIN_CHECKED, bounds=OFFSET_BOUNDS):
+    """OTA offsets inside bounds for which the settled vint stays inside checked over the whole transfer.
+
+    Each end is found by bisection from zero offset, so a window that is not one interval reads as its
+    part around zero."""
+    low_limit, high_limit = checked
+    if not low_limit < high_limit or not bounds[0] < 0.0 < bounds[1]:
+        raise ValueError(f"checked = {checked!r} and bounds = {bounds!r} are not ranges around zero offset")
+
+    def inside(offset):
+        low, high = vint_range(replace(params, ota_offset=offset), resets)
+        return low_limit <= low and high <= high_limit
+
+    if not inside(0.0):
+        raise ValueError(f"the settled vint leaves {low_limit} to {high_limit} V even at zero offset")
+    ends = []
+    for bound in bounds:
+        if inside(bound):
+            ends.append(bound)
+            continue
+        good, bad = 0.0, bound
+        for _ in range(OFFSET_BISECTION_STEPS):
+            middle = 0.5 * (good + bad)
+            if inside(middle):
+                good = middle
+            else:
+                bad = middle
+        ends.append(good)
+    return OffsetWindow(low=ends[0], high=ends[1])
 
 
 # noise

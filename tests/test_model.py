@@ -422,6 +422,39 @@ def test_headroom_picks_the_worst_reset_in_both_orders():
         model.headroom(params, ())
 
 
+# offset window
+
+def test_vint_range_known_low_and_both_orders():
+    # At reset 1.4 V the reset phase ends 0.8 V above ground after one subtraction, and each mV of offset adds
+    # 1 + K in the reset and the pedestal and 2 K in each of the 32 reset cycles.
+    for offset in (0.0, 2e-3, -3e-3):
+        low, high = model.vint_range(ideal(ota_offset=offset), (1.4,))
+        assert low == pytest.approx(0.8 + offset * (1 + K + 64 * K), abs=1e-12)
+    params = constant_gain(1000.0, cp=0.3e-12, ota_offset=1e-3)
+    both = model.vint_range(params, (1.4, 1.6))
+    assert both == model.vint_range(params, (1.6, 1.4))
+    assert both[0] == min(model.vint_range(params, (reset,))[0] for reset in (1.4, 1.6))
+    assert both[1] == max(model.vint_range(params, (reset,))[1] for reset in (1.4, 1.6))
+
+
+def test_offset_window_ends():
+    params = model.Parameters.ideal()
+    window = model.offset_window(params, checked=(0.7, 1.9))
+    assert window.low == pytest.approx(-0.1 / (1 + 65 * K), abs=10e-6)
+    assert 0.0 < window.high < 30e-3
+    assert model.vint_range(dataclasses.replace(params, ota_offset=window.high))[1] == pytest.approx(1.9, abs=0.2e-3)
+    narrow = model.offset_window(params, checked=(0.75, 1.85))
+    assert window.low < narrow.low < 0.0 < narrow.high < window.high
+    assert model.offset_window(params, checked=(0.0, 5.0)) == model.OffsetWindow(low=-13e-3, high=30e-3)
+
+
+@pytest.mark.parametrize("checked, bounds", [((1.9, 0.7), (-13e-3, 30e-3)), ((0.7, 1.9), (1e-3, 30e-3)),
+                                             ((0.85, 1.9), (-13e-3, 30e-3))])
+def test_offset_window_refuses_garbled_input(checked, bounds):
+    with pytest.raises(ValueError):
+        model.offset_window(model.Parameters.ideal(), checked=checked, bounds=bounds)
+
+
 # agreement with the transistors
 
 def test_fit_error_known_answer():
