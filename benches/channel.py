@@ -29,8 +29,10 @@ EDGE = 1.0
 PIXEL_EDGE = 100.0
 CLOCK_DELAY = 10.0
 # The pixel is held in reset from the operating point on, so the column starts at its reset level, and is
-# released only once the bias lines have recovered from the channel's first clock edges (about 1 us).
-# Released earlier, fd took a few mV more in the conversion than in the search deck.
+# released at 1 us. With the first interface, whose clocks switched from the start of the run, fd took a few
+# mV more in the conversion than in the search deck when released earlier. The sequencer-driven lines switch
+# only after rst_n (about 110 ns) and from the start at 1.41 us, so the conversion's edges now begin 0.3 us
+# after the release.
 RESET_RELEASE = 1000.0
 START_RISE, START_FALL = 1400.0, 1700.0
 TICK0 = 1460.0
@@ -231,12 +233,19 @@ class Search:
         raise RuntimeError(f"the pixel levels for {reset} V and {difference} V did not settle in {ROUNDS} rounds")
 
 
+SEQUENCER_LINES = ["ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn", "strobe"]
+RESULT_BITS = range(len(SEQUENCER_LINES), 30)
+
+
 def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal", step_factor=1.0):
     vddd = corner["vddd"]
-    bits = " ".join(f"q{index}" for index in range(27))
-    analog = " ".join(f"a{index}" for index in range(7, 27))
-    loads = "\n".join(f"Rload{index} a{index} 0 1meg" for index in range(7, 27))
-    reads = "\n".join(f"meas tran bit{index} find v(a{index}) at={END - 5:g}n" for index in range(7, 27))
+    bits = " ".join(f"q{index}" for index in range(30))
+    lines = " ".join(f"q{index}" for index in range(len(SEQUENCER_LINES)))
+    outputs = " ".join(f"{name}_out" for name in SEQUENCER_LINES)
+    drives = "\n".join(f"R{name} {name}_out {name} 200" for name in SEQUENCER_LINES)
+    analog = " ".join(f"a{index}" for index in RESULT_BITS)
+    loads = "\n".join(f"Rload{index} a{index} 0 1meg" for index in RESULT_BITS)
+    reads = "\n".join(f"meas tran bit{index} find v(a{index}) at={END - 5:g}n" for index in RESULT_BITS)
     start, stop = TICK0 - CLK20, cycle_start(CYCLES)
     return f"""one conversion of the channel
 {corners.model_lines(corner_name, CELLS)}
@@ -247,31 +256,28 @@ def conversion_deck(corner, corner_name, rail, pd, solver="", accuracy="normal",
 .option method=gear {ACCURACY[accuracy]} {RSHUNT} {solver}
 {sources(corner, rail, pd)}
 {logic_sources(corner)}
-Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp clk5 clk20
-+ intreset csen swap cren pedestal subtract stage2 decision channel
+Xchannel vdda vddd 0 fd rsb col vrefp vrefn ramp {' '.join(SEQUENCER_LINES)} decision channel
 
 * sequencer RTL
 abridge [clk20 rst_n clk5 start decision] [d_clk20 d_rst_n d_clk5 d_start d_decision] to_logic
 .model to_logic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
 asequencer [d_clk20 d_rst_n d_clk5 d_start d_decision] [{bits}] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-acontrols [q0 q1 q2 q3 q4 q5 q6] [intreset_out csen_out swap_out cren_out pedestal_out subtract_out stage2_out] to_analog
+alines [{lines}] [{outputs}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
-Rintreset intreset_out intreset 200
-Rcsen csen_out csen 200
-Rswap swap_out swap 200
-Rcren cren_out cren 200
-Rpedestal pedestal_out pedestal 200
-Rsubtract subtract_out subtract 200
-Rstage2 stage2_out stage2 200
-aresults [{' '.join(f'q{index}' for index in range(7, 27))}] [{analog}] to_analog
+{drives}
+aresults [{' '.join(f'q{index}' for index in RESULT_BITS)}] [{analog}] to_analog
 {loads}
 
 .control
-save clk5 decision col xchannel.vint fd ramp i(vdda) i(vddd) {' '.join(f'a{index}' for index in range(7, 27))}
+save clk5 decision col xchannel.vint fd ramp i(vdda) i(vddd) i(vrefp) i(vrefn) {' '.join(f'a{index}' for index in RESULT_BITS)}
 tran 1n {END:g}n 0 {MAX_STEP[accuracy] * step_factor:g}n
 meas tran idda avg i(vdda) from={start:g}n to={stop:g}n
 meas tran iddd avg i(vddd) from={start:g}n to={stop:g}n
+meas tran refp_high max i(vrefp) from={start:g}n to={stop:g}n
+meas tran refp_low min i(vrefp) from={start:g}n to={stop:g}n
+meas tran refn_high max i(vrefn) from={start:g}n to={stop:g}n
+meas tran refn_low min i(vrefn) from={start:g}n to={stop:g}n
 {reads}
 wrdata waves.txt v(clk5) v(decision) v(col) v(xchannel.vint) v(fd)
 inventory
@@ -342,7 +348,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     counts = cost(text)
     vddd = corner["vddd"]
     try:
-        bits = [found[f"bit{index}"] for index in range(7, 27)]
+        bits = [found[f"bit{index}"] for index in RESULT_BITS]
     except KeyError as missing:
         raise spice.SimulationError(f"{folder}: no level printed for {missing}")
     busy, done = bits[0], bits[1]
@@ -351,6 +357,10 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     code = measure.bits_to_int(bits[2:14], vddd)
     coarse = measure.bits_to_int(bits[14:20], vddd)
     power = -(corner["vdd"] * found["idda"] + vddd * found["iddd"]) * 1e3
+    try:
+        peaks = {name: max(abs(found[f"{name}_high"]), abs(found[f"{name}_low"])) * 1e3 for name in ("refp", "refn")}
+    except KeyError as missing:
+        raise spice.SimulationError(f"{folder}: no reference current printed for {missing}")
 
     times, clock, decision, column, vint, fd = read_waves(folder / "waves.txt")
     first, last = cycle_start(2) * 1e-9, cycle_start(73) * 1e-9
@@ -366,7 +376,7 @@ def convert(corner, corner_name, folder, rail, pd, vvp, accuracy="normal", name=
     settled += [value for time, value in zip(times, vint) if ramp_from <= time <= ramp_to]
     return {
         "solver": f"{solver or 'sparse'}" + ("" if step_factor == 1.0 else f", step limit x{step_factor:g}"), "code": code, "coarse": coarse, "fine": code - 128 * coarse, "power_mw": power, "cpu_s": seconds,
-        **counts,
+        **counts, "refp_peak_ma": peaks["refp"], "refn_peak_ma": peaks["refn"],
         "margin_ns": margin * 1e9, "delay_ns": delay * 1e9,
         "reset": mean(RESET_AWAY), "signal": mean(SIGNAL_AWAY),
         "fd_reset": mean(RESET_AWAY, fd), "fd_signal": mean(SIGNAL_AWAY, fd),
@@ -494,6 +504,8 @@ def main():
         print(f"timepoints_{name} = {results[name]['timepoints']}")
         print(f"rejected_{name} = {results[name]['rejected']}")
         print(f"evaluations_{name} = {results[name]['evaluations']}")
+        print(f"refp_peak_ma_{name} = {results[name]['refp_peak_ma']:.4f}")
+        print(f"refn_peak_ma_{name} = {results[name]['refn_peak_ma']:.4f}")
         print(f"difference_mv_{name} = {(results[name]['delivered_reset'] - results[name]['delivered_signal']) * 1e3:.4f}")
     print(f"delivered_reset_error_mv = {reset_error * 1e3:.4f}")
     print(f"delivered_difference_error_mv = {difference_error * 1e3:.4f}")
@@ -506,9 +518,16 @@ def main():
         print(f"half_scale_lsb = {results['half']['code'] - results['zero']['code']}")
     if "half" in results and "half_top" in results:
         print(f"shift_error_lsb = {abs(results['half_top']['code'] - results['half']['code'])}")
+        half, top = ((results[name]["delivered_reset"] - results[name]["delivered_signal"], results[name]["code"])
+                     for name in ("half", "half_top"))
+        print(f"shift_error_delivered_lsb = {abs(measure.shift_error_delivered(half, top, LSB)):.3f}")
     if all(name in results for name in ("zero", "quarter", "half", "three_quarter")):
         codes = {share: results[name]["code"] for name, _, share in CONVERSIONS if name != "half_top"}
         print(f"inner_error_lsb = {measure.inner_error(codes)[0]:.3f}")
+        delivered_points = {share: (results[name]["delivered_reset"] - results[name]["delivered_signal"],
+                                    results[name]["code"])
+                            for name, _, share in CONVERSIONS if name != "half_top"}
+        print(f"inner_error_delivered_lsb = {measure.inner_error_delivered(delivered_points)[0]:.3f}")
     agreement(results, corner, channel_figures, deck_figures, folder)
     if misses:
         print("the pixel missed the bench's inputs:\n  " + "\n  ".join(misses), file=sys.stderr)

@@ -15,7 +15,7 @@ SOURCES = {
     "logic_bench": ["rtl/sequencer.sv", "rtl/channel_model.sv", "tests/logic/clocks.sv", "tests/logic/logic_bench.sv"],
     "reset_test": ["rtl/sequencer.sv", "tests/logic/clocks.sv", "tests/logic/reset_test.sv"],
 }
-CHECKS = 52
+CHECKS = 59
 RESET_EDGES = 2400
 
 CHECK_LINE = re.compile(r"(PASS|FAIL) ([a-z0-9_]+) expected=(.+?) got=(.+)")

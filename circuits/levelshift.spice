@@ -1,172 +1,119 @@
-* level shifters, phase generator, switch-gate logic and drivers
+* level shifters and switch-gate drivers
 * Device sizes are written by sizing/levelshift.py from the gm/ID tables; the topology is hand-written.
 
-.subckt levelshift vdda vddd vss clk5 clk20 intreset csen swap cren pedestal subtract stage2
-+ ir irb scol scolb sref srefb stcm stcmb stsum stsumb rrefp rrefpb rrefn rrefnb rtcm rtcmb
-+ rtsum rtsumb strobe
+.subckt levelshift vdda vddd vss ir_n stcm_n stsum_n scol_n sref_n rtcm_n rtsum_n rrefp_n rrefn_n strobe_n
++ ir irb stcm stcmb stsum stsumb scol scolb sref srefb rtcm rtcmb rtsum rtsumb rrefp rrefpb rrefn rrefnb strobe
 
-* level shifters
-* Two 4 um pull-downs overcome a weak 0.5/2 um PMOS cross pair even at sf_cold. The second
-* pull-down has its gate on vddd and its source on the input, so it conducts while the input is
-* low. That replaces the usual 1.2 V input inverter, and the sequencer's buffer sinks its current
-* for the few ns of each falling edge.
-Xk5n1 k5b clk5 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xk5n2 k5 vddd clk5 vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xk5p1 k5b k5 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xk5p2 k5 k5b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xk20n1 k20b clk20 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xk20n2 k20 vddd clk20 vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xk20p1 k20b k20 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xk20p2 k20 k20b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xrsn1 rsb intreset vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xrsn2 rs vddd intreset vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xrsp1 rsb rs vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xrsp2 rs rsb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xcsn1 csb csen vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xcsn2 cs vddd csen vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xcsp1 csb cs vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xcsp2 cs csb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xswn1 swb swap vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xswn2 sw vddd swap vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xswp1 swb sw vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xswp2 sw swb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xcrn1 crb cren vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xcrn2 cr vddd cren vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xcrp1 crb cr vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xcrp2 cr crb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xpdn1 pdb pedestal vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xpdn2 pd vddd pedestal vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xpdp1 pdb pd vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xpdp2 pd pdb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xsbn1 sbb subtract vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xsbn2 sb vddd subtract vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xsbp1 sbb sb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xsbp2 sb sbb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xs2n1 s2b stage2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xs2n2 s2 vddd stage2 vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xs2p1 s2b s2 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-Xs2p2 s2 s2b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-
-* non-overlapping phases
-* The slow series pull-ups and the timing caps delay only the rising edges of p1 and p2, which
-* makes the non-overlap gap.
-Xnor1a nor1m k5b vdda vdda sg13_hv_pmos w=1u l=2u ng=1 ; slow rise, sets the gap
-Xnor1b nor1 p2 nor1m vdda sg13_hv_pmos w=1u l=2u ng=1 ; slow rise, sets the gap
-Xnor1c nor1 k5b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xnor1d nor1 p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xgap1 nor1 vss cap_cmim w=5.5u l=5.5u ; timing cap
-Xp1b1 p1b nor1 vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xp1b2 p1b nor1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xp11 p1 p1b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xp12 p1 p1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xnor2a nor2m k5 vdda vdda sg13_hv_pmos w=1u l=2u ng=1 ; slow rise, sets the gap
-Xnor2b nor2 p1 nor2m vdda sg13_hv_pmos w=1u l=2u ng=1 ; slow rise, sets the gap
-Xnor2c nor2 k5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xnor2d nor2 p1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xgap2 nor2 vss cap_cmim w=5.5u l=5.5u ; timing cap
-Xp2b1 p2b nor2 vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xp2b2 p2b nor2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xp21 p2 p2b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xp22 p2 p2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* switch-gate logic and drivers
-* Every driver below has about 50 fF of switch gate and wire to charge.
+* Each input comes low-active from the sequencer's output inverter. Two 4 um pull-downs overcome a weak
+* 0.5/2 um PMOS cross pair even at sf_cold. The second pull-down has its gate on vddd and its source on the
+* input, so it conducts while the input is low. That replaces a 1.2 V input inverter, and the sequencer's
+* inverter sinks its current for the few ns of each edge. A switch's two gates always move one inverter
+* delay apart, each driving the other's inverter, so their feedthrough nearly cancels on a floating plate.
+* Driven from the two cross-pair nodes, the PMOS gate led the NMOS gate by the cross pair's slow edge as a
+* switch opened, and the NMOS gate's feedthrough alone moved a capacitor with both plates floating by about
+* 0.5 V (design notes, Unbalanced switch gates).
+* Bottom-plate lines (scol, sref, rrefp, rrefn) and ir: the cross pair's low node drives the NMOS gate's
+* inverter, which follows the slow flip of the cross pair as the switch opens.
+* Top-plate lines (stcm, stsum, rtcm, rtsum): the high node, which the 4 um pull-down drops at once as the
+* line falls, drives the PMOS gate's inverter. So a top plate opens about one cross-pair flip before the
+* bottom plate of the same phase, and the bottom switch's charge finds the top plate already floating.
 
 * integrator reset
-Xir1 ir rsb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xir2 ir rsb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xirb1 irb rs vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xirb2 irb rs vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xirn1 ir_h ir_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xirn2 ir_l vddd ir_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xirp1 ir_h ir_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xirp2 ir_l ir_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xir1 ir ir_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xir2 ir ir_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xirb1 irb ir vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xirb2 irb ir vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* sampling capacitor, top plate
-Xstcm1 stcm cs vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstcm2 stcm p1b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstcm3 stcm cs stcmx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xstcm4 stcmx p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xstcmb1 stcmb stcm vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstcmb2 stcmb stcm vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xstsum1 stsumb cs vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstsum2 stsumb p2 vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstsum3 stsumb cs stsumx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xstsum4 stsumx p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xstsumi1 stsum stsumb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xstsumi2 stsum stsumb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* Cs top plate to vcm
+Xstcmn1 stcm_h stcm_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstcmn2 stcm_l vddd stcm_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstcmp1 stcm_h stcm_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstcmp2 stcm_l stcm_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstcm1 stcm stcmb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xstcm2 stcm stcmb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xstcmb1 stcmb stcm_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xstcmb2 stcmb stcm_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* sampling capacitor, bottom plate; swap exchanges the phases
-Xmcol1 mcol swb p1 vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmcol2 mcol sw p1 vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xmcol3 mcol sw p2 vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmcol4 mcol swb p2 vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xscol1 scolb cs vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xscol2 scolb mcol vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xscol3 scolb cs scolx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xscol4 scolx mcol vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xscoli1 scol scolb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xscoli2 scol scolb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xmref1 mref swb p2b vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmref2 mref sw p2b vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xmref3 mref sw p1b vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmref4 mref swb p1b vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xsref1 sref cs vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xsref2 sref mref vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xsref3 sref cs srefx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xsref4 srefx mref vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* Cs top plate to the summing node
+Xstsumn1 stsum_h stsum_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstsumn2 stsum_l vddd stsum_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstsump1 stsum_h stsum_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstsump2 stsum_l stsum_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstsum1 stsum stsumb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xstsum2 stsum stsumb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xstsumb1 stsumb stsum_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xstsumb2 stsumb stsum_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Cs bottom plate to the column
+Xscoln1 scol_h scol_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xscoln2 scol_l vddd scol_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xscolp1 scol_h scol_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xscolp2 scol_l scol_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xscol1 scol scol_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xscol2 scol scol_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xscolb1 scolb scol vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xscolb2 scolb scol vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Cs bottom plate to vrefp
+Xsrefn1 sref_h sref_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xsrefn2 sref_l vddd sref_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xsrefp1 sref_h sref_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xsrefp2 sref_l sref_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xsref1 sref sref_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xsref2 sref sref_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 Xsrefb1 srefb sref vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 Xsrefb2 srefb sref vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* reference capacitor, top plate
-Xrtcm1 rtcm cr vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtcm2 rtcm p1b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtcm3 rtcm cr rtcmx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrtcm4 rtcmx p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrtcmb1 rtcmb rtcm vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtcmb2 rtcmb rtcm vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xrtsum1 rtsumb cr vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtsum2 rtsumb p2 vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtsum3 rtsumb cr rtsumx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrtsum4 rtsumx p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrtsumi1 rtsum rtsumb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrtsumi2 rtsum rtsumb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* Cr top plate to vcm
+Xrtcmn1 rtcm_h rtcm_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrtcmn2 rtcm_l vddd rtcm_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrtcmp1 rtcm_h rtcm_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrtcmp2 rtcm_l rtcm_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrtcm1 rtcm rtcmb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrtcm2 rtcm rtcmb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xrtcmb1 rtcmb rtcm_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrtcmb2 rtcmb rtcm_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* reference capacitor, bottom plate
-* With pedestal and subtract both high, rrefn stays open and only rrefp closes, so the two
-* references are never shorted; the sequencer never asserts both.
-Xrrefp1 rrefpm pd vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefp2 rrefpm p1 vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefp3 rrefpb sb rrefpm vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefp4 rrefpb p2 rrefpm vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefp5 rrefpb pd rrefpx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefp6 rrefpx p1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefp7 rrefpb sb rrefpy vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefp8 rrefpy p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefpi1 rrefp rrefpb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
-Xrrefpi2 rrefp rrefpb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-Xrrefn1 rrefnm pd vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefn2 rrefnm p2b vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefn3 rrefn sb rrefnm vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefn4 rrefn p1b rrefnm vdda sg13_hv_pmos w=4u l=0.45u ng=1
-Xrrefn5 rrefn pd rrefnx vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefn6 rrefnx p2b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefn7 rrefn sb rrefny vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xrrefn8 rrefny p1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* Cr top plate to the summing node
+Xrtsumn1 rtsum_h rtsum_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrtsumn2 rtsum_l vddd rtsum_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrtsump1 rtsum_h rtsum_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrtsump2 rtsum_l rtsum_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrtsum1 rtsum rtsumb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrtsum2 rtsum rtsumb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xrtsumb1 rtsumb rtsum_h vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrtsumb2 rtsumb rtsum_h vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Cr bottom plate to vrefp
+Xrrefpn1 rrefp_h rrefp_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrrefpn2 rrefp_l vddd rrefp_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrrefpp1 rrefp_h rrefp_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrrefpp2 rrefp_l rrefp_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrrefp1 rrefp rrefp_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrrefp2 rrefp rrefp_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xrrefpb1 rrefpb rrefp vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrrefpb2 rrefpb rrefp vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Cr bottom plate to vrefn
+Xrrefnn1 rrefn_h rrefn_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrrefnn2 rrefn_l vddd rrefn_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xrrefnp1 rrefn_h rrefn_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrrefnp2 rrefn_l rrefn_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xrrefn1 rrefn rrefn_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xrrefn2 rrefn rrefn_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 Xrrefnb1 rrefnb rrefn vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 Xrrefnb2 rrefnb rrefn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * comparator strobe
-Xmstb1 mstb s2b p1 vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmstb2 mstb s2 p1 vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xmstb3 mstb s2 k20 vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xmstb4 mstb s2b k20 vdda sg13_hv_pmos w=1u l=0.45u ng=1
-Xstrobeb1 strobeb mstb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; predriver
-Xstrobeb2 strobeb mstb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; predriver
-Xstrobe1 strobe strobeb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; comparator strobe and wire
-Xstrobe2 strobe strobeb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; comparator strobe and wire
-
-* wiring
-Cp1 p1 vss 10f ; phase line across the block
-Cp1b p1b vss 10f ; phase line across the block
-Cp2 p2 vss 10f ; phase line across the block
-Cp2b p2b vss 10f ; phase line across the block
-Ccs cs vss 5f ; enable to four gates
+Xstroben1 strobe_h strobe_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstroben2 strobe_l vddd strobe_n vss sg13_hv_nmos w=4u l=0.45u ng=1
+Xstrobep1 strobe_h strobe_l vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstrobep2 strobe_l strobe_h vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+Xstrobe1 strobe strobe_l vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+Xstrobe2 strobe strobe_l vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .ends levelshift

@@ -23,10 +23,79 @@ COLUMN_RESET = 1.4
 # ------------------------------------------------------------------------------------------------
 # thresholds and offsets, one transient of the channel
 
-THRESHOLD_FIGURES = ["ota_offset_mv", "stage1_threshold_mv", "stage2_threshold_mv", "threshold_difference_mv",
+THRESHOLD_FIGURES = ["ota_offset_mv", "stage1_plain_mv", "stage1_subtract_mv", "stage1_threshold_mv",
+                     "stage2_threshold_mv", "difference_plain_mv", "difference_subtract_mv", "threshold_difference_mv",
                      "threshold_resolution_mv", "glitch_left_mv"]
 THRESHOLD_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"
-THRESHOLD_TRAN = "tran 1n 1710n 0 5n"
+THRESHOLD_TRAN = "tran 1n 4300n 0 5n"
+THRESHOLD_LINES = "* LINES"
+
+# plan of the thresholds deck in clk5 cycles of 200 ns from 10 ns, as the sequencer would drive it
+CYCLE, FIRST = 200.0, 10.0
+P1, P2, STROBE = (0.0, 75.0), (100.0, 175.0), (25.0, 50.0)
+PLAIN_CYCLES = range(4, 10)
+TRIAL_CYCLES = [(10 + 3 * trial, 11 + 3 * trial, 12 + 3 * trial) for trial in range(4)]
+STAGE_TWO_STROBES = [260.0 + 50.0 * index for index in range(8)]
+LINE_EDGE = 0.3
+
+
+def _in_cycle(cycle, window):
+    start = FIRST + CYCLE * cycle
+    return start + window[0], start + window[1]
+
+
+def thresholds_plan():
+    """High intervals (ns) of each sequencer line in the thresholds deck; rrefn is high outside its own."""
+    plan = {name: [] for name in ("ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn_open",
+                                  "strobe")}
+    # cycle 0: a signal-phase cycle out of the reset
+    plan["ir"].append((0.0, FIRST + P1[1]))
+    for name in ("stcm", "sref"):
+        plan[name].append(_in_cycle(0, P1))
+    for name in ("stsum", "scol"):
+        plan[name].append(_in_cycle(0, P2))
+    # stage two
+    plan["strobe"] += [(time, time + 25.0) for time in STAGE_TWO_STROBES]
+    # final-decision cycles with no subtraction, decisions from cycle 5 on
+    for cycle in PLAIN_CYCLES:
+        plan["rtcm"].append(_in_cycle(cycle, P1))
+        if cycle < PLAIN_CYCLES[-1]:
+            plan["rtsum"].append(_in_cycle(cycle, P2))
+        if cycle > PLAIN_CYCLES[0]:
+            plan["strobe"].append(_in_cycle(cycle, STROBE))
+    # add, subtract, decide
+    for add, subtract, decide in TRIAL_CYCLES:
+        for cycle in (add, subtract, decide):
+            plan["rtcm"].append(_in_cycle(cycle, P1))
+            plan["rtsum"].append(_in_cycle(cycle, P2))
+        plan["rrefp"].append(_in_cycle(add, P1))
+        plan["rrefp"].append(_in_cycle(subtract, P2))
+        plan["rrefn_open"].append((_in_cycle(add, P1)[0] - 25.0, _in_cycle(add, P2)[0]))
+        plan["rrefn_open"].append((_in_cycle(subtract, P1)[1], _in_cycle(decide, P1)[0]))
+        plan["strobe"].append(_in_cycle(decide, STROBE))
+    return {name: sorted(intervals) for name, intervals in plan.items()}
+
+
+def _pwl(intervals, high_outside=False):
+    low, high = ("{vddd}", "0") if high_outside else ("0", "{vddd}")
+    points = [(0.0, low)]
+    for start, stop in intervals:
+        if start <= 0.0:
+            points = [(0.0, high)]
+        else:
+            points += [(start, low), (start + LINE_EDGE, high)]
+        points += [(stop, high), (stop + LINE_EDGE, low)]
+    return "PWL(" + " ".join(f"{time:g}n {level}" for time, level in points) + ")"
+
+
+def thresholds_lines():
+    """Sources of the ten sequencer lines, through 200 ohm as from the sequencer's outputs."""
+    plan = thresholds_plan()
+    lines = []
+    for name in ("ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn", "strobe"):
+        wave = _pwl(plan["rrefn_open"], high_outside=True) if name == "rrefn" else _pwl(plan[name])
+        lines += [f"V{name} {name}_source 0 {wave}", f"R{name} {name}_source {name} 200"]
+    return "\n".join(lines)
 
 # With a stage-one strobe 11 ns after p1, a few runs stopped with "timestep too small" as it rose. Both
 # solvers stopped at the same time point, and a step limit of 4 ns instead of 5 ns went through, so that is
@@ -38,8 +107,10 @@ def thresholds_deck(corner_name, solver, limit, extra=""):
     """benches/thresholds.sp on the channel's models and cells; EXTRA control lines run before it quits."""
     title, body = (ROOT / "benches" / "thresholds.sp").read_text().split("\n", 1)
     include = ".include circuits/channel.spice"
-    if include not in body or THRESHOLD_OPTIONS not in body or THRESHOLD_TRAN not in body or "\nquit 0\n" not in body:
-        raise RuntimeError("benches/thresholds.sp lost its channel include, option, tran or quit line")
+    if (include not in body or THRESHOLD_OPTIONS not in body or THRESHOLD_TRAN not in body
+            or "\nquit 0\n" not in body or THRESHOLD_LINES not in body):
+        raise RuntimeError("benches/thresholds.sp lost its channel include, option, lines, tran or quit line")
+    body = body.replace(THRESHOLD_LINES, thresholds_lines())
     body = body.replace(include, f"{corners.model_lines(corner_name, CELLS)}.include {corners.stdcells()}\n"
                                  f".include {ROOT / 'circuits' / 'channel.spice'}")
     body = body.replace(THRESHOLD_OPTIONS, f"{THRESHOLD_OPTIONS} {solver}".rstrip())

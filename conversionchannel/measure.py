@@ -52,6 +52,37 @@ def inner_error(codes):
     return abs(worst), worst
 
 
+def inner_error_delivered(points):
+    """inner_error judged against the delivered differences instead of the targets.
+
+    points: {0.0: (difference, code), 0.25: ..., 0.5: ..., 0.75: ...}, keyed by the share of full scale, with
+    the difference each conversion got. The line runs through the zero and three-quarter points, and the
+    quarter and half-scale codes are read against it at their own differences."""
+    needed = (0.0, 0.25, 0.5, 0.75)
+    missing = [share for share in needed if share not in points]
+    if missing:
+        raise ValueError(f"codes missing at {missing}")
+    (x_low, low), (x_high, high) = points[0.0], points[0.75]
+    if x_high == x_low:
+        raise ValueError("zero and three-quarter scale got the same difference")
+    worst = 0.0
+    for share in (0.25, 0.5):
+        x, code = points[share]
+        distance = code - (low + (high - low) * (x - x_low) / (x_high - x_low))
+        if abs(distance) > abs(worst):
+            worst = distance
+    return abs(worst), worst
+
+
+def shift_error_delivered(half, half_top, lsb):
+    """Code difference of two conversions less what their delivered differences differ by, in LSB.
+
+    half, half_top: (difference, code) of the same target difference at two reset levels."""
+    if not lsb > 0:
+        raise ValueError(f"LSB must be positive, got {lsb}")
+    return (half_top[1] - half[1]) - (half_top[0] - half[0]) / lsb
+
+
 def secant(function, target, first, second, tolerance, steps):
     """x where function(x) = target within tolerance, by at most STEPS evaluations after the first two."""
     x0, x1 = first, second

@@ -6,10 +6,10 @@
 
 module sequencer_cosim (
     input  logic [0:4]  inputs,
-    output logic [0:26] outputs
+    output logic [0:29] outputs
 );
 
-  logic intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done;
+  logic ir, stcm, stsum, scol, sref, rtcm, rtsum, rrefp, rrefn, strobe, busy, done;
   logic [11:0] code;
   logic [5:0]  coarse;
 
@@ -19,13 +19,16 @@ module sequencer_cosim (
       .clk5    (inputs[2]),
       .start   (inputs[3]),
       .decision(inputs[4]),
-      .intreset(intreset),
-      .csen    (csen),
-      .swap    (swap),
-      .cren    (cren),
-      .pedestal(pedestal),
-      .subtract(subtract),
-      .stage2  (stage2),
+      .ir      (ir),
+      .stcm    (stcm),
+      .stsum   (stsum),
+      .scol    (scol),
+      .sref    (sref),
+      .rtcm    (rtcm),
+      .rtsum   (rtsum),
+      .rrefp   (rrefp),
+      .rrefn   (rrefn),
+      .strobe  (strobe),
       .busy    (busy),
       .done    (done),
       .code    (code),
@@ -33,13 +36,13 @@ module sequencer_cosim (
       .fine    ()
   );
 
-  assign outputs[0:8] = {intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done};
+  assign outputs[0:11] = {ir, stcm, stsum, scol, sref, rtcm, rtsum, rrefp, rrefn, strobe, busy, done};
 
   for (genvar index = 0; index < 12; index++) begin : code_bits
-    assign outputs[9 + index] = code[index];
+    assign outputs[12 + index] = code[index];
   end
   for (genvar index = 0; index < 6; index++) begin : coarse_bits
-    assign outputs[21 + index] = coarse[index];
+    assign outputs[24 + index] = coarse[index];
   end
 
   // progress for the bench's log; Icarus buffers its output, so each line is flushed

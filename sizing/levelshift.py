@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of the level shifters, phase generator and switch drivers from the gm/ID tables."""
+"""Sizes of the level shifters and switch-gate drivers from the gm/ID tables."""
 
 import math
 import sys
@@ -24,19 +24,7 @@ RATIO = 4.0
 CROSS_W = 0.5
 CROSS_L = 2.0
 
-# non-overlap gap at tt
-GAP = 5e-9
-NOR_W = 1.0
-NOR_L = 2.0
-GAP_PARASITIC = 8e-15
-MIM_PER_UM2 = 1.5e-15
-
-INPUTS = ["k5", "k20", "rs", "cs", "sw", "cr", "pd", "sb", "s2"]
-NANDS = ["stcm", "stsum", "scol", "sref", "rtcm", "rtsum"]
-INVERTERS = ["ir", "irb", "stcmb", "stsumi", "scoli", "srefb", "rtcmb", "rtsumi", "rrefpi", "rrefnb",
-             "strobe"]
-AOIS = ["rrefp", "rrefn"]
-MUXES = ["mcol", "mref", "mstb"]
+LINES = ["ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn"]
 
 
 def snap_up(value, step=0.5):
@@ -55,10 +43,8 @@ def above_table(table, length, vgs):
 def main():
     slow = corners.corner("ss_cold")
     skewed = corners.corner("sf_cold")
-    typical = corners.corner("tt")
     nmos_slow, pmos_slow = Table("ss_cold", "nmos"), Table("ss_cold", "pmos")
     nmos_skewed, pmos_skewed = Table("sf_cold", "nmos"), Table("sf_cold", "pmos")
-    pmos_typical = Table("tt", "pmos")
 
     # drivers
     drive = LOAD * slow["vdd"] / EDGE / AVERAGE
@@ -69,40 +55,19 @@ def main():
     cross = CROSS_W * above_table(pmos_skewed, CROSS_L, skewed["vdd"])
     pull_down = snap_up(RATIO * cross / nmos_skewed.current_density(SHORT, skewed["vddd"]))
 
-    # gap: the series pull-up charges its node and the timing cap to half of vdda
-    pull_up = NOR_W * above_table(pmos_typical, NOR_L, typical["vdd"]) / 2
-    timing = GAP * pull_up / (typical["vdd"] / 2) - GAP_PARASITIC
-    side = round(math.sqrt(timing / MIM_PER_UM2) * 2) / 2
-
-    print(f"driver n {inverter_n} p {inverter_p} um, shifter pull-down {pull_down} um "
-          f"against {cross * 1e6:.0f} uA, timing cap {timing * 1e15:.0f} fF ({side} um)")
+    print(f"driver n {inverter_n} p {inverter_p} um, shifter pull-down {pull_down} um against {cross * 1e6:.0f} uA")
 
     chosen = {}
-    for name in INPUTS:
+    for name in LINES + ["strobe"]:
         chosen[f"X{name}n1"] = {"w": pull_down, "l": SHORT}
         chosen[f"X{name}n2"] = {"w": pull_down, "l": SHORT}
         chosen[f"X{name}p1"] = {"w": CROSS_W, "l": CROSS_L}
         chosen[f"X{name}p2"] = {"w": CROSS_W, "l": CROSS_L}
-    for phase in "12":
-        chosen[f"Xnor{phase}a"] = {"w": NOR_W, "l": NOR_L}
-        chosen[f"Xnor{phase}b"] = {"w": NOR_W, "l": NOR_L}
-        chosen[f"Xgap{phase}"] = {"w": side, "l": side}
-        for name in (f"Xp{phase}b", f"Xp{phase}"):
-            chosen[f"{name}1"] = {"w": inverter_p, "l": SHORT}
-            chosen[f"{name}2"] = {"w": inverter_n, "l": SHORT}
-    for name in INVERTERS:
         chosen[f"X{name}1"] = {"w": inverter_p, "l": SHORT}
         chosen[f"X{name}2"] = {"w": inverter_n, "l": SHORT}
-    for name in NANDS:
-        for index in "12":
-            chosen[f"X{name}{index}"] = {"w": inverter_p, "l": SHORT}
-        for index in "34":
-            chosen[f"X{name}{index}"] = {"w": 2 * inverter_n, "l": SHORT}
-    for name in AOIS:
-        for index in "1234":
-            chosen[f"X{name}{index}"] = {"w": 2 * inverter_p, "l": SHORT}
-        for index in "5678":
-            chosen[f"X{name}{index}"] = {"w": 2 * inverter_n, "l": SHORT}
+    for name in LINES:
+        chosen[f"X{name}b1"] = {"w": inverter_p, "l": SHORT}
+        chosen[f"X{name}b2"] = {"w": inverter_n, "l": SHORT}
     sizes.write(CIRCUIT, chosen)
 
 

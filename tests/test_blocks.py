@@ -131,6 +131,36 @@ def test_band_noise_picks_devices():
 
 def test_thresholds_deck_keeps_its_lines():
     deck = blocks.thresholds_deck("tt", "klu", "4n", extra="echo extra")
-    assert "tran 1n 1710n 0 4n" in deck and "rshunt=1e12 klu" in deck
+    assert "tran 1n 4300n 0 4n" in deck and "rshunt=1e12 klu" in deck
+    assert blocks.THRESHOLD_LINES not in deck and "vstrobe" in deck.lower()
     assert deck.index("echo extra") < deck.index("quit 0")
     assert (ROOT / "circuits" / "channel.spice").as_posix() in deck
+
+
+def _closed(plan, name, end=4300.0):
+    if name != "rrefn":
+        return plan[name]
+    closed, start = [], 0.0
+    for opened, closes in sorted(plan["rrefn_open"]):
+        if opened > start:
+            closed.append((start, opened))
+        start = closes
+    return closed + [(start, end)]
+
+
+@pytest.mark.parametrize("first,second", [("rrefp", "rrefn"), ("scol", "sref"), ("stcm", "stsum"),
+                                           ("rtcm", "rtsum")])
+def test_thresholds_plan_breaks_before_make(first, second):
+    # The deck's lines hold the sequencer's 25 ns gap between the two switches of a pair, edges included.
+    plan = blocks.thresholds_plan()
+    for a_start, a_stop in _closed(plan, first):
+        for b_start, b_stop in _closed(plan, second):
+            assert b_start >= a_stop + 20.0 or a_start >= b_stop + 20.0, (first, a_start, second, b_start)
+
+
+def test_thresholds_lines_are_one_source_and_resistor_each():
+    text = blocks.thresholds_lines()
+    for name in ("ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn", "strobe"):
+        assert f"V{name} {name}_source 0 PWL(" in text and f"R{name} {name}_source {name} 200" in text
+    # rrefn starts closed, every other line open
+    assert "Vrrefn rrefn_source 0 PWL(0n {vddd}" in text and "Vrrefp rrefp_source 0 PWL(0n 0" in text

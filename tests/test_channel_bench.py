@@ -82,3 +82,29 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("0 0 0 1 0 2 0 3\n1e-9 1 1e-9 1 1e-9 2\n")
     with pytest.raises(channel.spice.SimulationError):
         channel.read_waves(path, signals=4)
+
+
+RUSAGE = """Circuit Inventory
+
+Capacitor: 12
+PSP103VA: 251
+
+Transient iterations = 330978
+Transient timepoints = 89714
+Accepted timepoints = 69668
+Rejected timepoints = 20046
+"""
+
+
+def test_cost_reads_the_counts_and_multiplies():
+    counts = channel.cost(RUSAGE)
+    assert counts == {"mos": 251, "iterations": 330978, "timepoints": 89714, "rejected": 20046,
+                      "evaluations": 251 * 330978}
+
+
+@pytest.mark.parametrize("text", [RUSAGE.replace("PSP103VA: 251\n", ""),
+                                  RUSAGE.replace("Transient iterations = 330978", "Transient iterations = lots"),
+                                  RUSAGE + "Transient timepoints = 5\n"])
+def test_cost_refuses_missing_or_doubled_counts(text):
+    with pytest.raises(channel.spice.SimulationError):
+        channel.cost(text)

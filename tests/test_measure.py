@@ -154,3 +154,32 @@ def test_mean_at_interpolates_a_ramp():
 def test_mean_at_refuses_bad_input(times, values, instants):
     with pytest.raises(ValueError):
         measure.mean_at(times, values, instants)
+
+
+def test_inner_error_delivered_reads_codes_at_their_own_differences():
+    # A converter exactly on its line, fed differences off their targets, shows no inner error here,
+    # while the error against the targets shows the inputs' departure.
+    lsb = 1.2 / 4096
+    differences = {0.0: 0.0001, 0.25: 0.2497, 0.5: 0.5004, 0.75: 0.7499}
+    points = {share: (x, 192 + x / lsb) for share, x in differences.items()}
+    assert measure.inner_error_delivered(points)[0] == pytest.approx(0.0, abs=1e-9)
+    codes = {share: code for share, (_, code) in points.items()}
+    assert measure.inner_error(codes)[0] > 1.0
+
+
+def test_inner_error_delivered_keeps_the_sign_and_needs_four_points():
+    points = {0.0: (0.0, 0.0), 0.25: (0.25, 1010.0), 0.5: (0.5, 1995.0), 0.75: (0.75, 3000.0)}
+    assert measure.inner_error_delivered(points) == (pytest.approx(10.0), pytest.approx(10.0))
+    with pytest.raises(ValueError, match="missing"):
+        measure.inner_error_delivered({0.0: (0.0, 0), 0.75: (0.75, 3000)})
+    with pytest.raises(ValueError, match="same difference"):
+        measure.inner_error_delivered({share: (0.1, 5) for share in (0.0, 0.25, 0.5, 0.75)})
+
+
+def test_shift_error_delivered():
+    lsb = 1.2 / 4096
+    # the top conversion got 1 LSB more difference and read 1 more code: no shift
+    assert measure.shift_error_delivered((0.5, 1900), (0.5 + lsb, 1901), lsb) == pytest.approx(0.0)
+    assert measure.shift_error_delivered((0.5, 1900), (0.5, 1897), lsb) == pytest.approx(-3.0)
+    with pytest.raises(ValueError):
+        measure.shift_error_delivered((0.5, 1900), (0.5, 1897), 0.0)

@@ -27,7 +27,7 @@ module channel_pair #(
 
   real         col;
   logic        decision;
-  logic        intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done;
+  logic        ir, stcm, stsum, scol, sref, rtcm, rtsum, rrefp, rrefn, strobe, busy, done;
   logic [11:0] code;
   logic [5:0]  coarse;
   logic [7:0]  fine;
@@ -41,17 +41,69 @@ module channel_pair #(
       .STAGE2_DELAY     (STAGE2_DELAY)
   ) analog (
       .vdda(vdda), .vddd(vddd), .vss(vss), .fd(fd), .rsb(rsb), .col(col),
-      .vrefp(vrefp), .vrefn(vrefn), .ramp(ramp), .clk5(clk5), .clk20(clk20),
-      .intreset(intreset), .csen(csen), .swap(swap), .cren(cren), .pedestal(pedestal),
-      .subtract(subtract), .stage2(stage2), .decision(decision)
+      .vrefp(vrefp), .vrefn(vrefn), .ramp(ramp),
+      .ir(ir), .stcm(stcm), .stsum(stsum), .scol(scol), .sref(sref), .rtcm(rtcm), .rtsum(rtsum),
+      .rrefp(rrefp), .rrefn(rrefn), .strobe(strobe), .decision(decision)
   );
 
   sequencer core (
       .clk20(clk20), .rst_n(rst_n), .clk5(clk5), .start(start), .decision(decision),
-      .intreset(intreset), .csen(csen), .swap(swap), .cren(cren), .pedestal(pedestal),
-      .subtract(subtract), .stage2(stage2), .busy(busy), .done(done),
+      .ir(ir), .stcm(stcm), .stsum(stsum), .scol(scol), .sref(sref), .rtcm(rtcm), .rtsum(rtsum),
+      .rrefp(rrefp), .rrefn(rrefn), .strobe(strobe), .busy(busy), .done(done),
       .code(code), .coarse(coarse), .fine(fine)
   );
+
+  // switch lines, ir as bit 0
+  logic [9:0] lines;
+  assign lines = {strobe, rrefn, rrefp, rtsum, rtcm, sref, scol, stsum, stcm, ir};
+
+  // break-before-make of the pairs (rrefp, rrefn), (scol, sref), (stcm, stsum) and (rtcm, rtsum)
+  // A pair misses when both lines are closed together, or when one closes less than GAP after the other opened.
+  localparam int  PAIRS = 4;
+  localparam real GAP = 20.0;
+
+  logic [PAIRS-1:0] firsts, seconds;
+  int               overlaps[PAIRS];
+  int               short_gaps[PAIRS];
+  string            pair_first[PAIRS];
+  string            first_names[PAIRS] = '{"rrefp", "scol", "stcm", "rtcm"};
+  string            second_names[PAIRS] = '{"rrefn", "sref", "stsum", "rtsum"};
+
+  assign firsts = {rtcm, stcm, scol, rrefp};
+  assign seconds = {rtsum, stsum, sref, rrefn};
+
+  for (genvar index = 0; index < PAIRS; index++) begin : pairs
+    realtime first_opened = -1.0e9, second_opened = -1.0e9;
+    logic    first_before = 1'b0, second_before = 1'b0;
+
+    always @(firsts[index] or seconds[index]) begin
+      string miss;
+      miss = "";
+      if (first_before === 1'b1 && firsts[index] !== 1'b1) first_opened = $realtime;
+      if (second_before === 1'b1 && seconds[index] !== 1'b1) second_opened = $realtime;
+
+      if (firsts[index] === 1'b1 && first_before !== 1'b1 && $realtime - second_opened < GAP) begin
+        short_gaps[index]++;
+        miss = $sformatf("%s closed %0.1f ns after %s opened", first_names[index], $realtime - second_opened,
+                         second_names[index]);
+      end
+      if (seconds[index] === 1'b1 && second_before !== 1'b1 && $realtime - first_opened < GAP) begin
+        short_gaps[index]++;
+        miss = $sformatf("%s closed %0.1f ns after %s opened", second_names[index], $realtime - first_opened,
+                         first_names[index]);
+      end
+      if (firsts[index] === 1'b1 && seconds[index] === 1'b1
+          && !(first_before === 1'b1 && second_before === 1'b1)) begin
+        overlaps[index]++;
+        miss = {first_names[index], " and ", second_names[index], " both closed"};
+      end
+      if (miss != "" && pair_first[index] == "")
+        pair_first[index] = $sformatf("%s at %0.1f ns", miss, $realtime);
+
+      first_before = firsts[index];
+      second_before = seconds[index];
+    end
+  end
 
 endmodule
 
@@ -78,21 +130,22 @@ module logic_bench;
   localparam real DROP = 0.99;
   localparam real THRESHOLD = VTH + COMPARATOR_OFFSET;
 
-  localparam int CHECKS_PLANNED = 52;
+  localparam int CHECKS_PLANNED = 59;
 
   logic clk5, clk20;
   logic rst_n = 1'b0, start = 1'b0, rsb = 1'b0;
   real  vdda = 3.3, vddd = 1.2, vss = 0.0, vrefp = VREFP, vrefn = VREFN;
   real  fd = 2.5, ramp = VTH;
 
-  // the sequencer with 10 ns decisions, and with 40 ns in one stage
+  // the sequencer with 10 ns decisions, and with the longest in one stage
+  // A stage-one decision has 25 ns from the strobe to the register edge, and one of the ramp 50 ns.
   channel_pair #(
       .STAGE1_DELAY(10.0), .STAGE2_DELAY(10.0), .OTA_OFFSET(OTA_OFFSET), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
       .FOLLOWER_GAIN(GAIN), .FOLLOWER_DROP(DROP)
   ) fast (.*);
 
   channel_pair #(
-      .STAGE1_DELAY(40.0), .STAGE2_DELAY(10.0), .OTA_OFFSET(OTA_OFFSET), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
+      .STAGE1_DELAY(20.0), .STAGE2_DELAY(10.0), .OTA_OFFSET(OTA_OFFSET), .COMPARATOR_OFFSET(COMPARATOR_OFFSET),
       .FOLLOWER_GAIN(GAIN), .FOLLOWER_DROP(DROP)
   ) slow_stage1 (.*);
 
@@ -203,55 +256,95 @@ module logic_bench;
   end
   always @(negedge fast.busy) busy_fell = $realtime;
 
-  // controls against the cycle plan, in late p1 and in p2 of every cycle
-  localparam int CONTROLS = 7;
-  string control_names[CONTROLS] = '{"intreset", "csen", "swap", "cren", "pedestal", "subtract", "stage2"};
-  int    control_misses[CONTROLS];
-  string control_first[CONTROLS];
-  int    control_samples;
+  // switch lines against the plan, early and late in every 25 ns slot of every cycle
+  localparam int LINES = 10;
+  string line_names[LINES] = '{"ir", "stcm", "stsum", "scol", "sref", "rtcm", "rtsum", "rrefp", "rrefn", "strobe"};
+  int    line_misses[LINES];
+  string line_first[LINES];
+  int    line_closes[LINES];
+  int    planned_closes[LINES];
+  int    line_samples;
+  bit    counting_closes = 1'b0;
+
+  for (genvar index = 0; index < LINES; index++) begin : closes
+    always @(posedge fast.lines[index]) if (counting_closes) line_closes[index]++;
+  end
+
+  // Slot s runs from 25 s ns to 25 s + 25 ns of the cycle. Stage two strobes in the high halves of clk20 from
+  // E1 to E128, which are the even slots 4 to 258 counted from cycle 73.
+  function automatic bit decides_in(input int cycle);
+    return (cycle >= 2 && cycle < 34) || (cycle >= 38 && cycle < 73);
+  endfunction
+
+  function automatic logic [LINES-1:0] planned_lines(input int cycle, input int slot, input bit subtracts);
+    bit p1, p2, sampling, swapped, reference_active;
+    int ramp_slot;
+
+    p1 = slot < 3;
+    p2 = slot >= 4 && slot < 7;
+    sampling = (cycle >= 2 && cycle < 34) || (cycle >= 38 && cycle < 70);
+    swapped = cycle >= 38 && cycle < 70;
+    reference_active = (cycle >= 1 && cycle < 34) || (cycle >= 38 && cycle < 73);
+    ramp_slot = (cycle - 73) * 8 + slot;
+
+    // strobe down to ir
+    return {(decides_in(cycle) && slot == 1) || (ramp_slot >= 4 && ramp_slot <= 258 && ramp_slot % 2 == 0),
+            !((cycle == 0 && slot == 7) || (cycle == 1 && slot < 4) || (subtracts && slot >= 3)),
+            (cycle == 1 && p1) || (subtracts && p2),
+            reference_active && p2,
+            reference_active && p1,
+            sampling && (swapped ? p1 : p2),
+            sampling && (swapped ? p2 : p1),
+            sampling && p2,
+            sampling && p1,
+            cycle == 0 || (cycle == 1 && slot < 3) || (cycle == CYCLES && slot >= 4)};
+  endfunction
+
+  function automatic string closes_text(input int closes);
+    return $sformatf("%0d close%s", closes, (closes == 1) ? "" : "s");
+  endfunction
 
   always @(conversion_started) if (sample_controls) begin : plan_check
     logic registered;
-    logic [CONTROLS-1:0] expected, care, got;
-    bit reference_phase, signal_phase, final_phase;
+    bit subtracts;
+    logic [LINES-1:0] expected, previous, got;
+    real offset;
 
-    control_samples = 0;
-    for (int index = 0; index < CONTROLS; index++) begin
-      control_misses[index] = 0;
-      control_first[index] = "none";
+    line_samples = 0;
+    for (int index = 0; index < LINES; index++) begin
+      line_misses[index] = 0;
+      line_first[index] = "none";
+      line_closes[index] = 0;
+      planned_closes[index] = 0;
     end
+    counting_closes = 1'b1;
+    previous = planned_lines(0, 0, 1'b0);
 
-    for (int cycle = 0; cycle <= CYCLES; cycle++) begin
-      wait_until(cycle_start(cycle) + 49.0);
-      registered = fast.decision;
+    for (int cycle = 0; cycle <= CYCLES; cycle++)
+      for (int slot = 0; slot < 8; slot++) begin
+        // A cycle subtracts on the decision registered at its tick, which ends slot 1.
+        if (slot == 0) subtracts = 1'b0;
+        if (slot == 2) subtracts = decides_in(cycle) && registered === 1'b1;
+        expected = planned_lines(cycle, slot, subtracts);
+        for (int index = 0; index < LINES; index++)
+          if (expected[index] && !previous[index]) planned_closes[index]++;
+        previous = expected;
 
-      reference_phase = cycle >= 2 && cycle < 34;
-      signal_phase = cycle >= 38 && cycle < 70;
-      final_phase = cycle >= 70 && cycle < 73;
-      expected = {cycle == 0 || cycle == CYCLES,
-                  reference_phase || signal_phase,
-                  signal_phase,
-                  cycle == 1 || reference_phase || signal_phase || final_phase,
-                  cycle == 1,
-                  (reference_phase || signal_phase || final_phase) && registered,
-                  cycle >= 73 && cycle <= 105};
-      // swap steers nothing while Cs is idle
-      care = {1'b1, 1'b1, reference_phase || signal_phase, 1'b1, 1'b1, 1'b1, 1'b1};
-
-      for (int half = 0; half < 2; half++) begin
-        wait_until(cycle_start(cycle) + (half ? 190.0 : 90.0));
-        got = {fast.intreset, fast.csen, fast.swap, fast.cren, fast.pedestal, fast.subtract, fast.stage2};
-        control_samples++;
-        for (int index = 0; index < CONTROLS; index++)
-          if (care[CONTROLS-1-index] && (got[CONTROLS-1-index] !== expected[CONTROLS-1-index]
-                                         || expected[CONTROLS-1-index] === 1'bx)) begin
-            if (control_misses[index] == 0)
-              control_first[index] = $sformatf("cycle %0d %s read %b", cycle, half ? "p2" : "p1",
-                                               got[CONTROLS-1-index]);
-            control_misses[index]++;
-          end
+        for (int late = 0; late < 2; late++) begin
+          offset = 25.0 * slot + (late ? 24.0 : 1.0);
+          wait_until(cycle_start(cycle) + offset);
+          got = fast.lines;
+          if (slot == 1 && late) registered = fast.decision;
+          line_samples++;
+          for (int index = 0; index < LINES; index++)
+            if (got[index] !== expected[index]) begin
+              if (line_misses[index] == 0)
+                line_first[index] = $sformatf("cycle %0d at %0.0f ns read %b", cycle, offset, got[index]);
+              line_misses[index]++;
+            end
+        end
       end
-    end
+    counting_closes = 1'b0;
   end
 
   // result of the last conversion of each pair
@@ -339,20 +432,15 @@ module logic_bench;
     if (fast.fine !== 8'd0) misses = {misses, " fine"};
     if (fast.done !== 1'b0) misses = {misses, " done"};
     if (fast.busy !== 1'b0) misses = {misses, " busy"};
-    if (fast.intreset !== 1'b1) misses = {misses, " intreset"};
-    if (fast.csen !== 1'b0) misses = {misses, " csen"};
-    if (fast.swap !== 1'b0) misses = {misses, " swap"};
-    if (fast.cren !== 1'b0) misses = {misses, " cren"};
-    if (fast.pedestal !== 1'b0) misses = {misses, " pedestal"};
-    if (fast.subtract !== 1'b0) misses = {misses, " subtract"};
-    if (fast.stage2 !== 1'b0) misses = {misses, " stage2"};
+    for (int index = 0; index < LINES; index++)
+      if (fast.lines[index] !== 1'b0) misses = {misses, " ", line_names[index]};
     if (misses == "") return "all at reset";
     return {"off:", misses};
   endfunction
 
   task automatic reset_in_conversion(input string name, input int cycle, input real reset_level,
                                      input real signal_level);
-    string at_fall, before_release;
+    string at_fall, before_release, after_release;
     int code;
 
     begin_conversion(reset_level, signal_level, 0);
@@ -361,8 +449,17 @@ module logic_bench;
     #0.1 at_fall = reset_state_misses();
     #567.6 before_release = reset_state_misses();
     #0.1 rst_n = 1'b1;
-    check(name, at_fall == "all at reset" && before_release == "all at reset",
-          "all at reset at once, and while held", {at_fall, " at once, ", before_release, " while held"});
+
+    // ir and rrefn close on the first edges after the release
+    #60 after_release = "";
+    if (fast.ir !== 1'b1) after_release = {after_release, " ir"};
+    if (fast.rrefn !== 1'b1) after_release = {after_release, " rrefn"};
+    if (after_release == "") after_release = "ir and rrefn closed";
+    else after_release = {"open:", after_release};
+    check(name, at_fall == "all at reset" && before_release == "all at reset"
+          && after_release == "ir and rrefn closed",
+          "all at reset at once, and while held, ir and rrefn closed 60 ns after release",
+          {at_fall, " at once, ", before_release, " while held, ", after_release, " after release"});
     convert_and_check({name, "_next"}, reset_level, signal_level, -1, -1, code);
   endtask
 
@@ -448,19 +545,35 @@ module logic_bench;
     reset_in_conversion("reset_in_stage_one", 50, 1.4, 0.65);
     reset_in_conversion("reset_in_stage_two", 90, 1.55, 1.2);
 
-    // controls cycle by cycle
+    // switch lines slot by slot
     sample_controls = 1'b1;
     begin_conversion(1.45, 1.12, 0);
     finish_conversion("controls");
-    wait_until(cycle_start(CYCLES) + 195.0);
+    wait_until(cycle_start(CYCLES) + 200.0);
     sample_controls = 1'b0;
-    for (int index = 0; index < CONTROLS; index++)
-      check({"controls_", control_names[index]}, control_misses[index] == 0,
-            $sformatf("the plan in all %0d samples", control_samples),
-            $sformatf("%0d off, first %s", control_misses[index], control_first[index]));
+    for (int index = 0; index < LINES; index++)
+      check({"controls_", line_names[index]}, line_misses[index] == 0 && line_closes[index] == planned_closes[index],
+            $sformatf("the plan in all %0d samples, %s", line_samples, closes_text(planned_closes[index])),
+            $sformatf("%0d off, first %s, %s", line_misses[index], line_first[index], closes_text(line_closes[index])));
+
+    // break-before-make in all three sequencers, through every conversion and reset so far
+    for (int pair = 0; pair < fast.PAIRS; pair++) begin
+      int overlaps, short_gaps;
+      string first;
+      overlaps = fast.overlaps[pair] + slow_stage1.overlaps[pair] + slow_stage2.overlaps[pair];
+      short_gaps = fast.short_gaps[pair] + slow_stage1.short_gaps[pair] + slow_stage2.short_gaps[pair];
+      first = "none";
+      if (slow_stage2.pair_first[pair] != "") first = {slow_stage2.pair_first[pair], " in slow_stage2"};
+      if (slow_stage1.pair_first[pair] != "") first = {slow_stage1.pair_first[pair], " in slow_stage1"};
+      if (fast.pair_first[pair] != "") first = {fast.pair_first[pair], " in fast"};
+      check({"break_before_make_", fast.first_names[pair], "_", fast.second_names[pair]},
+            overlaps == 0 && short_gaps == 0,
+            $sformatf("never both closed, each close %0.0f ns or more after the other opened", fast.GAP),
+            $sformatf("%0d overlaps and %0d short gaps, first %s", overlaps, short_gaps, first));
+    end
 
     // comparator at its longest delay in either stage
-    check("stage_one_delay_40ns", stage1_differs == 0,
+    check("stage_one_delay_20ns", stage1_differs == 0,
           $sformatf("the 10 ns code in all %0d conversions", codes_checked),
           $sformatf("%0d differ, first %s", stage1_differs, stage1_first));
     check("stage_two_delay_40ns", stage2_differs == 0,

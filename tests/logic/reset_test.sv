@@ -9,7 +9,7 @@ module reset_test;
 
   logic clk5, clk20;
   logic rst_n = 1'b0, start = 1'b1, decision = 1'b1;
-  logic        intreset, csen, swap, cren, pedestal, subtract, stage2, busy, done;
+  logic        ir, stcm, stsum, scol, sref, rtcm, rtsum, rrefp, rrefn, strobe, busy, done;
   logic [11:0] code;
   logic [5:0]  coarse;
   logic [7:0]  fine;
@@ -36,14 +36,14 @@ module reset_test;
   int unknown_bits = 0;
   int edges = 0;
   int first_unknown_edge = -1;
-  logic [34:0] outputs;
+  logic [37:0] outputs;
 
   initial begin
     @(clk20);
     repeat (EDGES) begin
       #1;
-      outputs = {code, coarse, fine, done, busy, intreset, csen, swap, cren, pedestal, subtract, stage2};
-      for (int bit_index = 0; bit_index < 35; bit_index++)
+      outputs = {code, coarse, fine, done, busy, ir, stcm, stsum, scol, sref, rtcm, rtsum, rrefp, rrefn, strobe};
+      for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
         if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
           unknown_bits++;
           if (first_unknown_edge < 0) first_unknown_edge = edges;
