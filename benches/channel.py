@@ -86,9 +86,11 @@ def cycle_start(cycle):
 RESET_CYCLES = range(2, 34)
 SIGNAL_CYCLES = range(38, 70)
 
-# Cs is on the column in p1 of the reset phase and in p2 of the signal phase
-RESET_SAMPLED = [cycle_start(cycle) + 95.0 for cycle in RESET_CYCLES]
-SIGNAL_SAMPLED = [cycle_start(cycle) + 195.0 for cycle in SIGNAL_CYCLES]
+# Cs is on the column in p1 of the reset phase and in p2 of the signal phase. Its top plate opens a few
+# ns after the line falls at 75 ns (p1) or 175 ns (p2), so the column is read 1 ns before the line falls.
+# Away from Cs it is read at 195 ns in the reset phase and at 95 ns, in the gap before p2, in the signal phase.
+RESET_SAMPLED = [cycle_start(cycle) + 74.0 for cycle in RESET_CYCLES]
+SIGNAL_SAMPLED = [cycle_start(cycle) + 174.0 for cycle in SIGNAL_CYCLES]
 RESET_AWAY = [cycle_start(cycle) + 195.0 for cycle in RESET_CYCLES]
 SIGNAL_AWAY = [cycle_start(cycle) + 95.0 for cycle in SIGNAL_CYCLES]
 

@@ -8,7 +8,9 @@ corners live in ``benches/crossed.toml``, outside ``signoff/``, which includes t
 configuration and adds the crossings. Every project row and every specification row with a block bench is
 judged there as at the locked corners.
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models.
+Every figure below is from ``make crossed`` on the tree of commit d1adf15 (2026-12-22), simulated in ngspice 45 with
+the kit's models. The OTA and the integrator are extracted from their layout (capacitance only), as in
+CI's runs; the other blocks are schematics.
 
 Corners
 -------
@@ -41,31 +43,40 @@ Running
    signoff sim benches/crossed.toml startup column ota settle comparator levelshift \
        --corner ss_hot,ff_cold,tt_wcs,tt_bcs,fs_hot -j 2
 
-It took 806 s of CPU (797 s user, 9 s system) and 442 s on the wall clock with two ngspice processes at a time.
-The runs are left in ``build/signoff/crossed.sim.startup+column+ota+settle+comparator+levelshift/spec``.
+It took 447 s of CPU (440 s user, 7 s system) and 474 s on the wall clock with two ngspice processes at a
+time, beside other runs on the same 8 cores. The runs are left in
+``build/signoff/crossed.sim.startup+column+ota+settle+comparator+levelshift/spec``. The tables of figures
+below were made from the printed lines of that run by ``doc/crossed_tables.py``.
 
 Rows
 ----
 
-Every row with a block bench is met at every crossing.
+Every row with a block bench is met at every crossing, the project's phase-margin and break-before-make rows
+included.
 
 =================  ===========  ======  =======  =================
 row                limit        worst   where    range
 =================  ===========  ======  =======  =================
-ota_gain           >= 70 dB     75.19   fs_hot   75.19 to 79.80
-ota_phase_margin   >= 55 deg    69.15   ff_cold  69.15 to 75.48
-settling           <= 80 ns     38.01   tt_wcs   27.95 to 38.01
+ota_gain           >= 70 dB     75.20   fs_hot   75.20 to 79.83
+ota_phase_margin   >= 55 deg    73.70   ff_cold  73.70 to 78.34
+pm_p1              >= 60 deg    62.20   ff_cold  62.20 to 66.53
+pm_reset           >= 60 deg    60.87   ff_cold  60.87 to 65.52
+settling           <= 80 ns     50.15   ss_hot   37.66 to 50.15
 startup            <= 10 us     0       ss_hot   0 to 0
 follower_gain      >= 0.8       0.8542  ss_hot   0.8542 to 0.8644
 follower_headroom  >= 100 mV    285.9   ss_hot   285.9 to 1005.5
 load_saturation    >= 25 mV     35.73   ss_hot   35.73 to 50.38
+gap_refs           >= 10 ns     22.03   ss_hot   22.03 to 23.30
+gap_sample_bottom  >= 10 ns     22.03   ss_hot   22.03 to 23.30
+gap_sample_top     >= 10 ns     25.18   fs_hot   25.18 to 25.41
+gap_reference_top  >= 10 ns     25.18   fs_hot   25.18 to 25.41
 =================  ===========  ======  =======  =================
 
 No block stopped working. The comparator made no wrong decision and the interface no logic error at any
-crossing. Two printed figures without a row stay near their values at the locked corners. The OTA's phase margin in
-p1 and during reset falls to 51.6 and 50.6 deg at ff_cold (51.9 and 51.0 deg at ff_hot), and the non-overlap
-of the interface is least at ff_cold with 3.92 ns (3.8 ns at sf_cold). The column step through Cs settles
-slowest at ss_hot, in 44.7 ns.
+crossing. The settling keeps about 25 ns of the 75 ns phase at ss_hot, the slowest crossing, and the column
+step through Cs settles slowest there too, in 51.8 ns. With the 0.64 pF OTA load of commit 53acbb7 the p1
+and reset margins had fallen to 51.6 and 50.6 deg at ff_cold; the 1.1 pF load of commit 68797a1 holds them
+above 60 deg at every crossing.
 
 Figures
 -------
@@ -113,38 +124,44 @@ OTA (``ota`` bench)
 =============  =======================  ========================  ========================  ========================  ========================
 figure         ss_hot                   ff_cold                   tt_wcs                    tt_bcs                    fs_hot
 =============  =======================  ========================  ========================  ========================  ========================
-ugf            2.493e+07 to 4.8156e+07  3.6453e+07 to 6.6507e+07  2.5782e+07 to 4.9826e+07  3.6024e+07 to 6.6171e+07  3.0099e+07 to 5.6548e+07
-phase          -124.4 to -104.52        -129.36 to -110.85        -125.22 to -107.05        -128.72 to -110.06        -127.13 to -108.9
-pm_deg         75.478                   69.152                    72.948                    69.937                    71.099
-ugf_mhz        24.93                    36.453                    25.782                    36.024                    30.099
-pm_p1_deg      56.077                   51.569                    55.514                    52.175                    53.7
-ugf_p1_mhz     48.156                   66.507                    49.827                    66.171                    56.547
-pm_reset_deg   55.596                   50.641                    54.776                    51.276                    52.869
-ugf_reset_mhz  47.738                   66.34                     49.703                    65.971                    56.444
-gain_db        76.392                   79.713                    79.803                    77.712                    75.19
-gain_2v1_db    76.392                   79.713                    79.803                    77.712                    75.19
+ugf            1.8293e+07 to 3.152e+07  2.7364e+07 to 4.6072e+07  1.9049e+07 to 3.3126e+07  2.6859e+07 to 4.5368e+07  2.2303e+07 to 3.8198e+07
+phase          -114.48 to -101.66       -119.13 to -106.3         -115.03 to -103.28        -118.5 to -105.7          -116.95 to -104.74
+pm_deg         78.344                   73.701                    76.719                    74.297                    75.262
+ugf_mhz        18.293                   27.364                    19.049                    26.859                    22.303
+pm_p1_deg      66.527                   62.202                    66.021                    62.825                    64.225
+ugf_p1_mhz     31.453                   45.521                    32.779                    44.852                    37.744
+pm_reset_deg   65.524                   60.871                    64.968                    61.499                    63.053
+ugf_reset_mhz  31.52                    46.072                    33.126                    45.368                    38.198
+gain_db        76.395                   79.76                     79.825                    77.734                    75.197
+gain_2v1_db    76.395                   79.76                     79.825                    77.734                    75.197
 power_uw       390.07                   389.92                    373.67                    509.47                    539.37
 =============  =======================  ========================  ========================  ========================  ========================
 
 Integrator (``settle`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============  ========================  =======================  ========================  ========================  ========================
-figure          ss_hot                    ff_cold                  tt_wcs                    tt_bcs                    fs_hot
-==============  ========================  =======================  ========================  ========================  ========================
-fd_reset_v      2.4796                    2.3332                   2.3853                    2.4161                    2.362
-fd_signal_v     1.29                      1.1609                   1.2063                    1.2373                    1.1812
-before          1.406 to 1.9068           1.4064 to 1.9104         1.4065 to 1.9073          1.4069 to 1.9107          1.4072 to 1.9093
-after           1.406 to 1.9068           1.4064 to 1.9104         1.4065 to 1.9073          1.4069 to 1.9107          1.4072 to 1.9093
-drift           1.406 to 1.9068           1.4064 to 1.9104         1.4065 to 1.9073          1.4069 to 1.9107          1.4072 to 1.9093
-last            2.3732e-07 to 1.0497e-06  2.2684e-07 to 1.039e-06  2.3787e-07 to 1.0466e-06  2.2583e-07 to 1.0339e-06  2.3099e-07 to 1.0391e-06
-settle_ns       37.321                    29.142                   38.014                    27.951                    32.721
-settle_up_ns    37.321                    26.842                   37.865                    25.826                    30.985
-settle_down_ns  30.369                    29.142                   38.014                    27.951                    32.721
-column_ns       44.717                    33.965                   41.605                    28.905                    34.145
-step_vcm_mv     500.81                    504                      500.83                    503.8                     502.07
-step_column_mv  149.29                    149.05                   148.51                    148.18                    147.22
-==============  ========================  =======================  ========================  ========================  ========================
+====================  ========================  ========================  =======================  ========================  ========================
+figure                ss_hot                    ff_cold                   tt_wcs                   tt_bcs                    fs_hot
+====================  ========================  ========================  =======================  ========================  ========================
+fd_reset_v            2.4796                    2.3332                    2.3853                   2.4161                    2.362
+fd_signal_v           1.29                      1.1609                    1.2063                   1.2373                    1.1812
+before                1.4059 to 1.9105          1.4063 to 1.9149          1.4064 to 1.911          1.4067 to 1.9151          1.407 to 1.9133
+after                 1.4059 to 1.9105          1.4063 to 1.9149          1.4064 to 1.911          1.4067 to 1.9151          1.407 to 1.9133
+drift                 1.4059 to 1.9105          1.4063 to 1.9149          1.4064 to 1.911          1.4067 to 1.9151          1.407 to 1.9133
+last                  2.4144e-07 to 1.0568e-06  2.3879e-07 to 1.0412e-06  2.471e-07 to 1.0539e-06  2.3766e-07 to 1.0408e-06  2.4419e-07 to 1.0468e-06
+peak                  1.7505 to 1.9107          1.7556 to 1.9219          1.7502 to 1.9117         1.7533 to 1.9204          1.7508 to 1.9177
+trough                1.4058 to 1.414           1.4058 to 1.4117          1.4062 to 1.4088         1.4063 to 1.4163          1.4067 to 1.4158
+settle_ns             50.15                     38.79                     48.852                   37.664                    44.187
+settle_up_ns          41.437                    38.79                     47.099                   37.664                    44.187
+settle_down_ns        50.15                     30.637                    48.852                   29.497                    36.298
+column_ns             51.831                    36.236                    48.905                   35.762                    41.807
+step_vcm_mv           504.6                     508.63                    504.67                   508.45                    506.34
+step_column_mv        150.02                    149.69                    149.3                    148.99                    148.15
+overshoot_pct         0.034087                  1.3642                    0.13316                  1.0268                    0.85635
+overshoot_up_pct      0.034087                  1.3642                    0.13316                  1.0268                    0.85635
+overshoot_down_pct    0.023781                  0.091421                  0.029326                 0.081226                  0.055496
+overshoot_column_pct  0                         3.395                     0                        2.0947                    0.74587
+====================  ========================  ========================  =======================  ========================  ========================
 
 Comparator (``comparator`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,16 +195,23 @@ offset_mv        -0.00048828         0.00048828          0.00048828         0.00
 Interface (``levelshift`` bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============  ========================  ========================  ========================  ========================  ========================
-figure          ss_hot                    ff_cold                   tt_wcs                    tt_bcs                    fs_hot
-==============  ========================  ========================  ========================  ========================  ========================
-analog_current  -2.1971e-05               -2.2279e-05               -2.5205e-05               -2.4566e-05               -2.8688e-05
-logic_current   -4.6114e-09               -3.2984e-09               -4.0878e-09               -4.1957e-09               -4.6358e-09
-rise_shift      1.3057e-08                6.9667e-09                9.0544e-09                8.2004e-09                9.3524e-09
-fall_shift      4.6948e-09                2.7405e-09                3.2393e-09                3.1634e-09                3.4536e-09
-crossed         5.0449e-07 to 1.0152e-06  5.0275e-07 to 1.0085e-06  5.0317e-07 to 1.0108e-06  5.0309e-07 to 1.0099e-06  5.0339e-07 to 1.0111e-06
-shift_ns        13.057                    6.9667                    9.0544                    8.2004                    9.3524
-nonoverlap_ns   7.7356                    3.9227                    5.4212                    4.6527                    5.4484
-current_ua      21.975                    22.283                    25.209                    24.57                     28.692
-logic_errors    0                         0                         0                         0                         0
-==============  ========================  ========================  ========================  ========================  ========================
+====================  ========================  ========================  ========================  ========================  ========================
+figure                ss_hot                    ff_cold                   tt_wcs                    tt_bcs                    fs_hot
+====================  ========================  ========================  ========================  ========================  ========================
+analog_current        -9.1862e-06               -9.3164e-06               -1.0196e-05               -1.0196e-05               -1.1585e-05
+logic_current         -8.6181e-07               -9.2309e-07               -1.0213e-06               -1.0213e-06               -9.6042e-07
+high_d                1.08                      1.08                      1.2                       1.2                       1.08
+high_a                3.0088                    3.008                     3.3088                    3.3088                    3.6078
+n_off                 3.0236e-07 to 4.0351e-07  3.0141e-07 to 4.021e-07   3.0164e-07 to 4.0244e-07  3.0164e-07 to 4.0244e-07  3.0185e-07 to 4.0275e-07
+p_off                 3.0164e-07 to 4.0391e-07  3.0097e-07 to 4.0232e-07  3.0111e-07 to 4.027e-07   3.0111e-07 to 4.027e-07   3.0134e-07 to 4.0305e-07
+n_on                  3.2594e-07 to 4.287e-07   3.2562e-07 to 4.2724e-07  3.2562e-07 to 4.2753e-07  3.2562e-07 to 4.2753e-07  3.2576e-07 to 4.2775e-07
+p_on                  3.2655e-07 to 4.2777e-07  3.2594e-07 to 4.2666e-07  3.26e-07 to 4.2686e-07    3.26e-07 to 4.2686e-07    3.2621e-07 to 4.2703e-07
+delay                 8.762e-10 to 3.9737e-09   5.1092e-10 to 2.3368e-09  5.1454e-10 to 2.6937e-09  5.1454e-10 to 2.6937e-09  6.8761e-10 to 2.9467e-09
+gap_refs_ns           22.033                    23.303                    22.919                    22.919                    22.714
+gap_sample_bottom_ns  22.033                    23.303                    22.919                    22.919                    22.714
+gap_sample_top_ns     25.413                    25.247                    25.217                    25.217                    25.177
+gap_reference_top_ns  25.413                    25.247                    25.217                    25.217                    25.177
+shift_ns              3.9737                    2.3368                    2.6937                    2.6937                    2.9467
+current_ua            10.048                    10.239                    11.218                    11.218                    12.546
+logic_errors          0                         0                         0                         0                         0
+====================  ========================  ========================  ========================  ========================  ========================

@@ -69,6 +69,36 @@ Reference switch rrefn with pedestal and subtract both high
    Written literally, the switch equations close rrefn and rrefp together in that state and short vrefp to
    vrefn. The gate is an AOI22 that leaves rrefn open there. The sequencer never sets both.
 
+Non-overlap and the AOI above belong to the first interface, which made the phases from clk5 in a phase
+generator. The sequencer now drives each switch line itself (below).
+
+Sequencer output inverters wired input for output
+   The first cut of the redesigned channel instantiated the kit's sg13g2_inv_1 with its input first. The
+   kit's cell takes its pins as Y A VDD VSS, so each 1.2 V line drove the inverter's output. The instances
+   now name the output first, with the kit's order stated beside them.
+
+Unbalanced switch gates moved a floating capacitor by 0.5 V
+   The first cut of the redesigned level shifter drove a switch's NMOS gate from one node of its cross pair
+   and the PMOS gate from the other. As a switch opened, the PMOS gate rose at once and the NMOS gate fell
+   only after the weak cross pair flipped, so the NMOS gate's feedthrough alone landed on Cs while both of its
+   plates floated in the 25 ns gap between phases. Both plates fell by about 0.53 V, the voltage across Cs
+   moved by 6.7 mV, and vint lost 2.1 mV in every reset-phase cycle: the reset-phase step was 22.9 mV where
+   the bottom plates' own levels give 24.7 mV, and half scale at tt read 1980 where the first interface read
+   1902 (first 4 us and the whole half-scale conversion at tt, schematic, beside the same deck of the first
+   interface, which stepped 25.0 mV). With the PMOS gate's inverter driven from the NMOS gate, the plates
+   move by 0.05 V, the step is 25.5 mV and half scale reads 1860. But with the plates opening together, the
+   bottom switch's charge, which depends on the column's level, still reached Cs: over the five conversions
+   at four corners (``signoff sim`` channel, integrator extracted) the common 0.2 V shift read 5 LSB at
+   ss_cold against 2, and the model against the transistors 4.3 LSB at ss_cold and 3.3 at ff_hot against 3.
+   Opening the top plate 3 ns before the bottom plate, tried first with a 3 ns digital delay on the two
+   bottom-plate lines, took 0.56 mV a cycle off the error. The level shifter now does it with no extra
+   device: a top-plate line's PMOS gate is driven from the cross pair's high node, which the pull-down drops
+   at once as the line falls, and its NMOS gate from the PMOS gate, while a bottom-plate line's NMOS gate
+   follows the cross pair's slower low node. The top plate then opens about 2 ns before the bottom plate
+   (the levelshift bench's top-plate gaps are 25.2 ns against the bottom plates' 22.9 ns at tt), the
+   reset-phase step is 24.2 mV against 24.7 mV from the bottom plates, and the five conversions read a
+   common shift of 0 to 1 LSB and a model error of 0.67 to 1.0 LSB at the four corners (same runs).
+
 Sequencer in ngspice
 --------------------
 
@@ -177,8 +207,9 @@ Model sweep overloaded with the reset at 1.4 V
 Fine count one ramp level late
    The logic bench's F = 128 case read 2687 against 2688. The sequencer counts the decisions against levels
    1 to 127 and then one against the parked ramp, so level 0 is never counted and F = 128 comes only from
-   what the ramp does after its last level. It stays on the list of known misses until the fine count is
-   repaired, and the model counts levels 0 to 127.
+   what the ramp does after its last level. Repaired: the tick edge that enters stage two is edge 0, the count
+   clears to 1 there, and the decisions on edges 2 to 129 are those of levels 0 to 127. The logic bench reads
+   F = 0, 1, 127 and 128 under a parking and a holding ramp, and the model counts levels 0 to 127.
 
 Codes 128 k + 1 narrow or missing in the model with mismatch
    The model bench read a least DNL of -1 LSB (up to 60 missing codes, all of the form 128 k + 1) in some
@@ -187,9 +218,10 @@ Codes 128 k + 1 narrow or missing in the model with mismatch
    ramp's bottom margin and one level. Two effects add up. The stage-one threshold sits 1.2 to 3.8 mV above
    the stage-two one (R10, open). The extracted wiring between the summing node and vint (17 fF) adds to Ci,
    so a reference charge moves vint by 149.2 mV instead of 150 mV and takes 0.8 mV off the bottom margin.
-   The OTA's offset adds an eighth of itself in the final p2. Open: the strobe that removes the threshold
-   difference comes first, and the 0.8 mV either goes with a bus that keeps the summing node off vint or
-   is left to the ramp's margin.
+   The OTA's offset adds an eighth of itself in the final p2. With the sequencer's stage-one strobe 25 ns
+   into p1 the thresholds lie within 0.3 mV of each other, and the 0.8 mV is left to the ramp's margin: the
+   least DNL is -0.03 LSB with no missing code in any of the 8 samples at any corner (``signoff sim`` model,
+   commit d1adf15).
 
 Comparator fault that stopped the comparator
    The first candidates for the noise fault tied the preamplifier's first or second-stage tail to vbp. Each
@@ -213,7 +245,7 @@ vint range
    stays within 0.79 V to 1.80 V at every corner, inside the ota bench's 0.7 V to 1.9 V with 50 mV to spare,
    and the bench now prints both.
 
-Stage-one threshold 1.2 to 3.8 mV above stage two (open)
+Stage-one threshold 1.2 to 3.8 mV above stage two
    The comparator is strobed by p1, 7 to 10 ns after the clk5 edge, while the top plates' switch charge
    still rings on vint (a 4.5 mV dip that settles about 20 ns after the edge). The preamplifier still carries
    the dip, so stage one flips 1.2 to 3.8 mV above the stage-two threshold over the corners, against the
@@ -238,8 +270,11 @@ Stage-one threshold 1.2 to 3.8 mV above stage two (open)
      strobe path and the latch switch on their own 25 ns into p1. The clean-clone CI run of it was stopped
      after 48 minutes, when the channel conversions were on course to overrun the bench's 90 minutes.
 
-   A late strobe that adds no switching edge to stage one (for example one that moves p1's own strobe
-   path, rather than a new clock) is the next attempt.
+   The fourth attempt adds no switching edge: the sequencer drives the strobe line itself, 25 to 50 ns into
+   p1, as one of the ten lines of the redesigned interface, and the channel holds no clock logic. The
+   stage-one less stage-two threshold is -0.29 to +0.19 mV over 8 samples at the four corners, after both
+   a subtracting and a non-subtracting final-decision cycle, and the channel's conversions cost less than
+   before (``signoff sim`` model and channel, commit d1adf15; *Simulation of the channel bench*, Cost).
 
 Layout
 ------

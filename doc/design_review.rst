@@ -6,7 +6,8 @@ specification and the architecture. They worked concrete cases by hand and with 
 equations; nothing was simulated at that stage. A second reading of the fixed architecture added cases R1 to
 R4, and a reading of the landed schematic design added R5 to R10, and a reading of the RTL, netlists and benches of
 the landed extracted design added R11 to R15. Changes of a block's architecture get a
-review of their own from a reviewer given only the specification and the change (C1 onwards). The table keeps
+review of their own from a reviewer given only the specification and the change (C1 onwards); the interface
+that answers R10, R12 and R14 had one before it was built (C4 to C9). The table keeps
 each failing case, how bad it was, what the design now does, and the run or test that covers it. "Pending"
 means the covering part is not built yet and stands in ``signoff/pending``.
 
@@ -21,11 +22,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - 1. The stage-one strobe crossed the logic domain and the latch before its register edge, so the
        decision arrived a cycle late (half scale 22 LSB off the line, codes falling by up to 82 LSB).
      - high
-     - The comparator is strobed by p1 in the 3.3 V domain and its decision is registered 50 ns into the
-       cycle. Stage two strobes on clk20 and registers one cycle later, a latency the sequencer removes.
+     - The sequencer strobes the comparator from 25 to 50 ns into p1 and registers its decision 50 ns into
+       the cycle. Stage two strobes in clk20's high half and registers on the next rising edge, a latency
+       the sequencer removes.
      - ``channel`` bench: ``capture_margin_ns`` and the decision delay of every conversion at every corner.
        ``logic`` bench (the sequencer's RTL around the real-valued channel model): the same codes with the
-       comparator's stage-one and stage-two delays at 40 ns as at 10 ns.
+       comparator's stage-one delay at 20 ns and its stage-two delay at 40 ns as at 10 ns.
    * - 2. F has 129 values and D reaches 32, so bit fields placed side by side wrapped (a 1.0 V difference
        with the reset at vrefp read 27).
      - high
@@ -149,14 +151,16 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10. Stage-one decisions are taken while vint still moves from the switch charge of p1's edge, so
        the stage-one threshold can differ from the stage-two one by more than the ramp's 2.1 mV margin.
      - high
-     - Open. Measured at 2.06 to 2.23 mV at tt and 1.2 to 3.8 mV over the corners. Three trials of a later
-       strobe met the row at every corner, but the first two made some runs stop with "timestep too small"
-       and the third (C3) nearly doubled a conversion's cost, so none is in the channel yet (design notes,
-       *Stage-one threshold 1.2 to 3.8 mV above stage two*). The thresholds bench now also fails if the
-       stage-one decision is not settled 1 ns ahead of its register edge or changes after it.
+     - The sequencer drives one strobe line for both stages. In stage one it strobes from 25 to 50 ns into
+       p1, about 20 ns after vint has settled from p1's edges, and the decision is registered 50 ns into the
+       cycle; no flop, mux or clock gate sits on transistors. Stage-one less stage-two threshold over 8
+       samples: -0.07 to -0.04 mV at tt, -0.02 to +0.19 at ss_cold, -0.22 to +0.04 at ff_hot and -0.29 to
+       -0.26 at sf_cold, after both a subtracting and a non-subtracting final-decision cycle (``signoff
+       sim`` model at four corners, integrator extracted, commit d1adf15). The three earlier trials are in
+       the design notes, *Stage-one threshold 1.2 to 3.8 mV above stage two*.
      - ``model`` bench (it runs the thresholds deck): project rows ``ota_offset`` and
-       ``threshold_difference``, 8 mismatch samples at every corner (the second pending), and the deck's
-       capture check.
+       ``threshold_difference``, 8 mismatch samples at every corner, and the deck's capture check.
+       ``channel`` bench: ``capture_margin_ns`` at every corner.
    * - R11. The fine count started one clk20 edge late, so it counted ramp levels 1 to 127 and then one
        decision against whatever the ramp did after its last level. A residue above level 0 read F = 127,
        and a ramp that holds its last level one period longer added 1 to every code.
@@ -166,6 +170,39 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - ``logic`` bench on the sequencer's RTL: f_0, f_1, f_127 and f_128, each under a ramp that parks
        after its last level and under one that holds it. The present RTL passes all eight; the RTL before
        the fix failed f_128, f_1_hold and f_127_hold.
+   * - R12. The reference switches could join two sources: as the pedestal ended, the vrefn switch's gate
+       turned on 0.17 ns before the vrefp switch's gate turned off, and about 0.1 to 0.16 pC a column
+       passed from vrefp to vrefn in a 1.55 mA peak (2.0 mA at ff_hot). The levelshift bench checked
+       non-overlap only at the clk5 edges.
+     - medium
+     - The sequencer drives each of the ten switch lines itself, and no two lines of a pair (vrefp and
+       vrefn on Cr's bottom plate, the column and vrefp on Cs's, vcm and the summing node on either top
+       plate) are closed within 25 ns of each other; the channel makes no logic of its own between them.
+     - ``levelshift`` bench: project rows ``gap_refs``, ``gap_sample_bottom``, ``gap_sample_top`` and
+       ``gap_reference_top`` (at least 10 ns, both edges of each pair) at every corner. ``logic`` bench on
+       the sequencer's RTL: ``break_before_make_*`` in every conversion, reset and slow-comparator case.
+       ``channel`` bench: ``refp_peak_ma_*`` and ``refn_peak_ma_*`` of every conversion.
+   * - R13. The OTA's loop in p1 and during the reset had 53 to 54 degrees of phase margin at ff_hot as
+       extracted (51.6 and 50.6 at ff_cold), and vint rang for 25 to 30 ns after each stage-one edge.
+     - medium
+     - OTA load capacitance 1.1 pF.
+     - ``ota`` bench on the extracted OTA: project rows ``pm_p1`` and ``pm_reset`` (at least 60 degrees)
+       at every corner, and ``make crossed``; the ``settle`` bench's settling row keeps 20 ns to spare.
+   * - R14. The switch-gate lines between the interface and the integrator carried no wire load in the
+       channel, so its switch edges were several times faster than the design's.
+     - medium
+     - ``circuits/channel.spice`` loads each switch-gate line with 20 fF, each 1.2 V line from a
+       sequencer output with 10 fF, and the strobe and the decision with 10 fF, from a 240 um column-strip
+       floorplan stated beside them.
+     - ``channel`` and ``model`` benches (the netlist they run).
+   * - R15. The ota_offset row allowed -13 to +30 mV, but the integrator's swing holds a narrower window.
+     - medium
+     - The row's limits are the offsets at which the model's headroom print keeps the settled vint inside
+       the ota bench's checked range (0.7 V to 1.9 V) at the worst corner, rounded inward: -11.4 to
+       +20.3 mV, from -11.47 mV at ss_cold and +20.32 mV at ff_hot. The 8 samples at each corner lie within
+       -3.2 to +3.1 mV (``signoff sim`` model at four corners, commit d1adf15).
+     - ``model`` bench: ``offset_window_low_mv`` and ``offset_window_high_mv`` at every corner, and the
+       project row ``ota_offset`` with 8 samples at every corner.
    * - C1. Stopping clk5 in stage two through the kit's clock-gating cell: the gating sits outside every
        timing and logic check (the cell is marked dont_use in the kit's Liberty), so a later change that
        enables a capacitor near the end of stage two would lose a p1 unseen.
@@ -200,3 +237,40 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        p1. The channel bench would then overrun its time in CI (design notes).
      - *Design notes*, section Stage-one threshold 1.2 to 3.8 mV above stage two.
 
+   * - C4. The redesigned interface splits each 200 ns cycle into 75 ns phases with 25 ns gaps, and the
+       settling row allows 80 ns.
+     - medium
+     - Not adopted: the settling is 37.5 to 52.6 ns extracted (``settle`` bench, 68797a1), at least 20 ns
+       inside the 75 ns phase at every corner. An uneven split would leave the column 50 ns in p1.
+     - ``settle`` bench, row ``settling`` at every corner; ``make crossed``.
+   * - C5. An asynchronous reset in the middle of a conversion could leave both reference lines closed.
+     - low
+     - Every line opens under rst_n; ir and rrefn close on the first edges after its release.
+     - ``logic`` bench: ``reset_in_stage_one``, ``reset_in_stage_two`` and the break-before-make checks
+       across them; reset test.
+   * - C6. Nothing stops a subtraction from overlapping the pedestal on Cr.
+     - low
+     - The sequencer subtracts only in deciding cycles (2 to 33 and 38 to 72), after the pedestal's
+       cycle 1.
+     - ``logic`` bench: ``controls_rrefp``, ``controls_rrefn`` slot by slot, and
+       ``break_before_make_rrefp_rrefn``.
+   * - C7. The change's cost in time points was claimed, not shown.
+     - low
+     - The channel bench prints each conversion's MOS devices and ngspice's iteration and time-point
+       counts.
+     - ``channel`` bench: ``evaluations_*`` of every conversion (*Simulation of the channel bench*,
+       section Cost).
+   * - C8. The 1.2 V lines from the sequencer to the level shifters and the decision carried no wire
+       load.
+     - low
+     - 10 fF each.
+     - ``channel`` bench (the netlist it runs).
+   * - C9. A capacitor's top plate does not open before its bottom plate, so the bottom switch's charge is
+       sampled (inherited from the old phase generator).
+     - low
+     - Adopted after the first build read a common shift of 5 LSB at ss_cold. Without a delay stage: a
+       top-plate line's PMOS gate follows the cross pair's fast node and its NMOS gate follows the PMOS
+       gate, so a top plate opens about 2 ns before the bottom plate of the same phase, and a switch's two
+       gates always move one inverter delay apart (design notes, Unbalanced switch gates).
+     - ``channel`` bench: ``shift_error_lsb`` and ``model_error_lsb`` at every corner; ``levelshift``
+       bench: the top-plate gaps against the bottom-plate gaps.

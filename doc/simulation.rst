@@ -99,13 +99,35 @@ conversions sharing the 8 cores.
 Every code with reltol = 1e-5 agrees with CI's within 1 LSB, and the delivered inputs within 1 uV. With the
 0.1 ns step limit every code agrees within 1 LSB too, but the delivered difference moved by up to 0.057 mV
 (three_quarter) and fd's reset level by 0.06 mV, so fd's charge is not converged in the step limit to the
-0.05 mV that the delivered_difference row asks. The
-``floating`` group has not been run, since over the first 1.45 us alone it cost more than four times CI's
-settings, so CI's settings are not yet shown converged in abstol, vntol and chgtol.
+0.05 mV that the delivered_difference row asks.
 
-The delivered inputs and codes of the present bench, from ``make channel CORNER=tt`` (schematic) and
-``signoff sim signoff/conversionchannel.toml channel --corner ss_cold,ff_hot,sf_cold`` (extracted
-integrator), are:
+The ``floating`` group was run on the present design (commit d1adf15, 2026-12-22, schematic, tt), where a
+conversion costs about a third of the first interface's, beside ``make channel CORNER=tt`` on the same
+levels, with up to 16 ngspice runs sharing the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - codes at zero, 1/4, 1/2, 3/4 scale; 1/2 with the reset at 1.6 V
+     - delivered difference less its target, mV
+     - CPU seconds a conversion
+   * - CI's (``make channel CORNER=tt``)
+     - 224, 1075, 1927, 2781; 1926
+     - 0.4502, 0.4242, 0.3620, 0.3750, 0.2174
+     - 266 to 280
+   * - abstol = 1e-15, vntol = 1e-8, chgtol = 1e-15 (``make exact SETTING=floating``)
+     - 224, 1076, 1927, 2781; 1926
+     - 0.4500, 0.4240, 0.3616, 0.3620, 0.2176
+     - 610 to 682
+
+Every code agrees within 1 LSB, and the delivered differences within 0.013 mV (three-quarter scale; the
+others within 0.001 mV), so CI's settings are converged in abstol, vntol and chgtol. The reltol and step
+groups above were run on the first interface and have not been repeated on the present one.
+
+The delivered inputs and codes of the present bench (commit d1adf15), from ``make channel CORNER=tt``
+(schematic) and ``signoff sim signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold``
+(integrator extracted), both on 2026-12-22, are:
 
 .. list-table::
    :header-rows: 1
@@ -114,24 +136,31 @@ integrator), are:
      - codes at zero, 1/4, 1/2, 3/4 scale; 1/2 with the reset at 1.6 V
      - largest delivered error of the difference
      - CPU seconds a conversion
-   * - tt
-     - 166, 1020, 1870, 2720; 1869
+   * - tt, schematic
+     - 224, 1075, 1927, 2781; 1926
+     - 0.45 mV
+     - 266 to 280
+   * - tt, extracted
+     - 209, 1061, 1916, 2768; 1915
+     - 0.46 mV
+     - 342 to 351
+   * - ss_cold, extracted
+     - 204, 1055, 1909, 2761; 1909
+     - 0.36 mV
+     - 346 to 355
+   * - ff_hot, extracted
+     - 213, 1065, 1920, 2773; 1919
+     - 0.48 mV
+     - 344 to 348
+   * - sf_cold, extracted
+     - 211, 1063, 1918, 2770; 1917
      - 0.25 mV
-     - 1093 to 1123
-   * - ss_cold
-     - 191, 1043, 1896, 2747; 1895
-     - 0.19 mV
-     - 1316 to 1346
-   * - ff_hot
-     - 196, 1050, 1905, 2757; 1904
-     - 0.30 mV
-     - 1364 to 1396
-   * - sf_cold
-     - 209, 1062, 1917, 2769; 1916
-     - 0.14 mV
-     - 1382 to 1423
+     - 350 to 357
 
-The CPU seconds were taken with 20 to 25 conversions sharing the 8 cores.
+The schematic conversions ran five at a time beside other runs, the extracted ones twenty at a time on the
+8 cores. Against the delivered differences instead of the targets, the inner codes lie within 1.07 to 1.49
+LSB of the line and the common shift is 0.19 to 0.45 LSB at the four corners (extracted), against 1.0 to
+1.33 LSB and 0 to 1 LSB judged against the targets.
 
 Cost
 ----
@@ -185,10 +214,59 @@ stands still as when it switches, and the cost goes with the number of devices t
 (we did not check how ngspice treats the kit's PSP devices when their voltages stand still). The first 1.45 us (operating point,
 pixel release) take 33 s of the 117.
 
-The best figure is about 1100 CPU seconds a conversion at tt with 20 sharing 8 cores, nearer 1000 alone
-(not measured alone this time). 400 seconds is out of reach with the present circuit. The clock edges alone
-take about 41,000 points, because the comparator, the phase generator and the switch drivers switch at
-every one of them, and at 16 ms a point that is 660 s before any quiet stretch. Getting there needs fewer
-devices that switch at every edge, most of all in the interface's 130 devices (single-device switches where
-a node never leaves one end of the supply, fewer drivers), which is an architecture change with its own
-review.
+
+Cost in MOS evaluations
+~~~~~~~~~~~~~~~~~~~~~~~
+
+CPU seconds depend on the machine and on what shares it, so a conversion's cost is now counted as ngspice
+counts it: the MOS devices in the deck (``inventory``) times the transient iterations (``rusage all``), which
+the channel bench prints for every conversion as ``mos_*``, ``iterations_*`` and ``evaluations_*``, beside
+the time points and rejected points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12 12
+
+   * - Half scale at tt, schematic, ``python3 benches/channel.py --corner tt --only half``
+     - MOS devices
+     - iterations
+     - time points (rejected)
+     - MOS evaluations
+     - CPU s
+   * - First interface (phase generator, strobe select), commit e051e8c, run alone on 2026-12-22
+     - 251
+     - 330,978
+     - 89,714 (20,046)
+     - 83,075,478
+     - 818
+   * - Sequencer-driven switch lines, one strobe line, wire loads, with each switch's PMOS gate driven from
+       its NMOS gate and both plates opening together (a trial), 2026-12-22
+     - 187
+     - 279,230
+     - 80,619 (16,616)
+     - 52,216,010
+     - 251
+   * - The same with top plates opening before bottom plates (this design, commit d1adf15), half scale of
+       ``make channel CORNER=tt`` on 2026-12-22
+     - 187
+     - 303,444
+     - 87,447 (19,177)
+     - 56,744,028
+     - 270
+
+The present design costs 68.3 % of the first interface's MOS evaluations, against an aim of at most 70 %.
+Most of it is the 64 devices fewer that every iteration evaluates; the iterations fell by 8 %. The trial
+cost 62.9 %, but the bottom switch's charge still reached Cs (design notes, Unbalanced switch gates), and
+the order that fixed it added 9 % to the iterations. In the first design, about 42 % of the time points lay
+within 10 ns of the two clk5 edges of a cycle and 23 % near the other six clk20 edges, where the phase
+generator and the strobe select switched whether or not a phase changed. The CPU seconds were read off the
+same runs and are shown for scale only: the first ran alone, the others beside other runs on the same 8
+cores. With the integrator extracted, as CI runs it, the deck holds 242 MOS devices and the tt half-scale
+conversion took 299,022 iterations and 72,363,324 MOS evaluations (``signoff sim`` channel at four corners,
+commit d1adf15); the first interface's extracted deck held about 306 MOS devices.
+
+Before the interface was redesigned, the best figure was about 1100 CPU seconds a conversion at tt with 20
+sharing 8 cores, and 400 seconds was out of reach with that circuit, because the comparator, the phase
+generator and the switch drivers switched at every clock edge. The redesign above is the architecture change
+that this called for; with it a conversion took 342 to 357 CPU seconds with 20 sharing 8 cores (``signoff
+sim`` channel at four corners, integrator extracted, commit d1adf15).

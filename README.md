@@ -16,32 +16,36 @@ the residue left on the integrating capacitor. The technique follows *A 5-Megapi
       [ follower, NMOS load  ]                 |   Ci = 8 Cu |        ^ strobe
                                      [ Cr: refsub ]----+     |        |
                                               ^ switch gates (3.3 V)  |
-                  clk5, clk20 --> [ levelshift: phases, drivers, strobe select ]
-                                              ^ 1.2 V controls (kit sg13g2 buffers)
-                  start, rst_n --> [ sequencer (SystemVerilog) ] --> code[11:0], done
+                                  [ levelshift: one shifter and driver a line ]
+                                              ^ ten 1.2 V switch lines (kit sg13g2 inverters)
+     clk5, clk20, start, rst_n --> [ sequencer (SystemVerilog) ] --> code[11:0], done
                                        bias (constant gm, rppd) feeds every block
 ```
 
 ## Results
 
 The integrator and its OTA are drawn (below), and their rows are simulated on the extracted netlist; every other
-block is a schematic. Every figure here comes from the clean-clone `.ci/run` of 2026-12-21 on commit 53acbb7
-(`signoff run signoff/conversionchannel.toml`, 70.0 minutes on 8 cores), with the OTA and the integrator
-extracted (capacitance only), unless it names another run. The datasheet (doc/datasheet.rst) has the same
-figures with their plots.
+block is a schematic. The interface was redesigned after the clean-clone CI run of 2026-12-21 (commit 53acbb7):
+the sequencer now drives every switch line itself. Each table names the run that made its figures; `signoff
+sim` runs are of commit d1adf15 on 2026-12-22, with the OTA and the integrator extracted (capacitance only).
+Figures of blocks that the redesign did not touch still come from the CI run of 53acbb7. The datasheet
+(doc/datasheet.rst) has the same figures with their plots.
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | run |
 |---|---|---|---|---|---|
 | OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.11 | 72.69 | 79.44 | `ota` bench |
-| OTA phase margin in p2, extracted (at least 55 deg) | 71.9 | 74.2 | 69.7 | 71.2 | `ota` bench |
-| OTA phase margin in p1 and during reset, extracted (printed) | 56.0, 55.0 | 57.6, 56.8 | 54.3, 53.2 | 56.0, 55.0 | `ota` bench |
-| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns) | 38.6 | 44.3 | 31.5 | 38.6 | `settle` bench |
-| overshoot of that step, extracted (printed) | 2.60 % | 1.20 % | 4.57 % | 2.79 % | `settle` bench |
-| column step through Cs in p2, to 0.1 % (printed) | 37.2 | 45.1 | 30.9 | 36.8 | `settle` bench |
+| OTA phase margin in p2, extracted (at least 55 deg), `signoff sim` of commit 68797a1 | 75.6 | 77.4 | 73.7 | 75.2 | `ota` bench |
+| OTA phase margin in p1 and during reset, extracted (project rows, at least 60 deg), `signoff sim` of commit 68797a1 (1.1 pF OTA load) | 64.5, 63.3 | 66.3, 65.2 | 62.4, 61.1 | 64.5, 63.5 | `ota` bench |
+| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns), `signoff sim` of commit 68797a1 (1.1 pF OTA load) | 43.9 | 52.6 | 37.5 | 44.0 | `settle` bench |
+| overshoot of that step, extracted (printed), CI run of 53acbb7 with the 0.64 pF OTA load | 2.60 % | 1.20 % | 4.57 % | 2.79 % | `settle` bench |
+| column step through Cs in p2, to 0.1 % (printed), CI run of 53acbb7 with the 0.64 pF OTA load | 37.2 | 45.1 | 30.9 | 36.8 | `settle` bench |
 | bias start-up after the supply reaches 3.0 V (at most 10 us) | 0 | 0 | 0 | 0 | `startup` bench |
 | follower gain with the column at 1.6 V (project row, at least 0.8) | 0.861 | 0.859 | 0.863 | 0.863 | `column` bench |
 | vdda less the fd for a 1.6 V column (project row, at least 100 mV) | 668 | 301 | 1026 | 944 | `column` bench |
 | load margin over vdsat at a 0.4 V column (project row, at least 25 mV) | 42.5 | 35.6 | 48.7 | 47.0 | `column` bench |
+| break-before-make gap, Cr bottom plate and Cs bottom plate (project rows, at least 10 ns), `signoff sim` of d1adf15 | 22.92 | 22.85 | 23.04 | 23.49 | `levelshift` bench |
+| break-before-make gap, Cs and Cr top plates (project rows, at least 10 ns), same run | 25.22 | 25.20 | 25.23 | 25.26 | `levelshift` bench |
+| longest line-to-gate delay of the interface (printed) | 2.69 ns | 3.06 ns | 2.50 ns | 2.51 ns | `levelshift` bench |
 
 The start-up figure is 0 because the generator already runs when the supply crosses 3.0 V; with the start-up
 device removed it stays at zero current and the bench fails.
@@ -49,69 +53,79 @@ device removed it stays at zero current and the bench fails.
 The whole channel converts on transistors. The `channel` bench converts five column levels at each corner,
 each a whole conversion with the sequencer's RTL in d_cosim, and runs the model at the same corner beside them.
 
+`signoff sim signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold` (commit d1adf15,
+integrator extracted):
+
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 195, 1048, 1902, 2753 | 191, 1043, 1896, 2747 | 196, 1050, 1905, 2757 | 209, 1062, 1917, 2769 |
-| code at 1/2 scale, reset 1.6 V | 1901 | 1895 | 1904 | 1916 |
-| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 1.667 | 1.000 | 1.667 | 1.333 |
-| common 0.2 V shift at half scale (at most 2 LSB) | 1 | 1 | 1 | 1 |
-| half scale less zero scale (1666 to 1748 LSB at tt) | 1707 | 1705 | 1709 | 1708 |
-| power over one conversion (at most 1.2 mW at tt) | 0.839 | 0.574 | 1.223 | 0.836 |
-| model against transistors after a two-point fit (at most 3 LSB) | 1.334 | 0.667 | 1.333 | 0.667 |
-| settled vint (project rows, 0.75 V to 1.85 V) | 0.814 to 1.794 | 0.805 to 1.795 | 0.824 to 1.801 | 0.830 to 1.798 |
-| delivered difference off target (project row, at most 0.05 mV) | **0.26, unmet** | **0.19, unmet** | **0.30, unmet** | **0.14, unmet** |
-| stage-one capture margin before the 50 ns edge | 40.0 ns | 38.7 ns | 40.9 ns | 41.6 ns |
-| CPU seconds a conversion, 20 sharing 8 cores | 1107 to 1183 | 1098 to 1142 | 1176 to 1202 | 1163 to 1203 |
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 209, 1061, 1916, 2768 | 204, 1055, 1909, 2761 | 213, 1065, 1920, 2773 | 211, 1063, 1918, 2770 |
+| code at 1/2 scale, reset 1.6 V | 1915 | 1909 | 1919 | 1917 |
+| inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 1.000 | 1.333 | 1.333 | 1.000 |
+| the same against the delivered differences (printed) | 1.099 | 1.491 | 1.372 | 1.071 |
+| common 0.2 V shift at half scale (at most 2 LSB) | 1 | 0 | 1 | 1 |
+| the same against the delivered differences (printed) | 0.450 | 0.186 | 0.213 | 0.404 |
+| half scale less zero scale (1666 to 1748 LSB at tt) | 1707 | 1705 | 1707 | 1707 |
+| power over one conversion (at most 1.2 mW at tt) | 0.827 | 0.567 | 1.205 | 0.822 |
+| model against transistors after a two-point fit (at most 3 LSB) | 0.667 | 0.666 | 1.000 | 0.667 |
+| settled vint (project rows, 0.75 V to 1.85 V) | 0.806 to 1.790 | 0.803 to 1.792 | 0.809 to 1.794 | 0.807 to 1.791 |
+| delivered difference off target (project row, at most 0.05 mV) | **0.46, unmet** | **0.36, unmet** | **0.48, unmet** | **0.25, unmet** |
+| stage-one capture margin before the 50 ns edge | 20.9 ns | 20.2 ns | 20.9 ns | 20.6 ns |
+| largest current from vrefp, into vrefn, a column (printed) | 0.90, 0.80 mA | 0.79, 0.69 mA | 0.94, 0.89 mA | 1.20, 1.04 mA |
+| MOS evaluations a conversion, millions (printed) | 71.1 to 72.9 | 72.3 to 74.2 | 71.6 to 73.2 | 73.4 to 75.2 |
+| CPU seconds a conversion, 20 sharing 8 cores | 342 to 351 | 346 to 355 | 344 to 348 | 350 to 357 |
 
 Each conversion checks what the pixel delivered. fd's mean at the instants where Cs is away from the column is
 compared with the level search's, and the bench fails when the reset level is off by more than 1 mV or the
-difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met yet (fd sits
-up to 0.22 mV high in the reset phase), so every channel figure above carries up to 0.3 mV (1 LSB) of the
-bench's own error. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
+difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met (fd sits
+0.2 to 0.4 mV high in the reset phase), so every channel figure above carries up to 0.5 mV (1.6 LSB) of the
+bench's own error; the inner codes and the common shift are therefore also printed against the differences
+the conversions got. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
 power is not in the figure.
 
 The `model` bench simulates the blocks at each corner and mismatch sample (the thresholds transient of the
 channel for the offsets, thresholds and capacitors, and AC decks for the OTA's gain curve and the noise), then
-runs the error and noise model over the whole transfer (doc/model.rst). It took 114 to 161 CPU seconds a
-sample in the CI run.
+runs the error and noise model over the whole transfer (doc/model.rst). `signoff sim
+signoff/conversionchannel.toml model --corner tt,ss_cold,ff_hot,sf_cold` (commit d1adf15, integrator
+extracted) took 67 to 79 CPU seconds a sample:
 
 | model bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| input-referred thermal noise at 85 C, an estimate from .noise (at most 150 uV) | 104.6 | 101.3 | 108.6 | 105.2 |
-| least DNL over 8 mismatch samples (at least -0.9 LSB) | **-1, unmet** | -0.32 | **-1, unmet** | **-1, unmet** |
-| missing codes, most in a sample (none) | **30, unmet** | 0 | **60, unmet** | **60, unmet** |
+| input-referred thermal noise at 85 C, an estimate from .noise (at most 150 uV) | 97.0 | 93.8 | 100.8 | 97.6 |
+| least DNL over 8 mismatch samples (at least -0.9 LSB) | -0.025 | -0.023 | -0.027 | -0.027 |
+| missing codes, most in a sample (none) | 0 | 0 | 0 | 0 |
 | code falls over the transfer (none) | 0 | 0 | 0 | 0 |
-| OTA offset over 8 samples (project row, -13 to +30 mV) | -3.2 to 3.0 | -3.1 to 3.1 | -3.2 to 2.9 | -3.1 to 3.1 |
-| stage-one less stage-two threshold (project row, within 2.1 mV) | **2.06 to 2.23** | 1.15 to 1.33 | **3.14 to 3.79** | **3.47 to 3.50** |
+| OTA offset over 8 samples (project row, -11.4 to +20.3 mV) | -3.16 to 2.99 | -3.13 to 3.06 | -3.20 to 2.92 | -3.14 to 3.06 |
+| offsets that keep the settled vint within 0.7 V to 1.9 V, nominal sample (printed) | -11.51 to 20.40 | -11.47 to 20.45 | -11.57 to 20.32 | -11.51 to 20.35 |
+| stage-one less stage-two threshold over 8 samples (project row, within 2.1 mV) | -0.07 to -0.04 | -0.02 to 0.19 | -0.22 to 0.04 | -0.29 to -0.26 |
 | least zero-difference code, least distance of the 1.0 V code from 4095 | 140, 438 | 140, 438 | 140, 439 | 141, 437 |
 
-The stretch rows are missed: the noise is 101 to 109 uV against 90, and the largest DNL magnitude is 2.3 to
-4.1 LSB against 0.5. Every missing code is of the form 128 k + 1. The residue window is set by the stage-one
-threshold and the ramp by the stage-two one, and the codes 128 k + 1 vanish once their difference, with the
-0.8 mV that Ci's extracted wiring takes from each reference step, passes the ramp's bottom margin and one level
-(doc/design_notes.rst).
+The stretch rows are missed: the noise is 94 to 101 uV against 90, and the largest DNL magnitude is 1.8 to
+2.0 LSB against 0.5 (wide codes; no code is narrower than 0.97 LSB).
+
+`python3 benches/logic.py` and `python3 benches/flow.py` on the RTL of commit d1adf15, 2026-12-22:
 
 | logic and flow figure (limit) | value | bench |
 |---|---|---|
-| failed checks of the self-checking bench (none) | **1 of 47, unmet** | `logic`, Icarus |
+| failed checks of the self-checking bench (none) | 0 of 59 | `logic`, Icarus |
 | unknown output bits after reset (none) | 0 in 2400 clk20 edges | `logic`, Icarus |
-| worst setup slack at the slow and fast corners, 5 % derate (at least 0) | 15.04 ns | `flow`, routed |
-| worst hold slack at the slow and fast corners, 5 % derate (at least 0) | 0.134 ns | `flow`, routed |
+| worst setup slack at the slow and fast corners, 5 % derate (at least 0) | 13.63 ns | `flow`, routed |
+| worst hold slack at the slow and fast corners, 5 % derate (at least 0) | 0.127 ns | `flow`, routed |
 | violations after detailed routing (none) | 0 | `flow` |
 
-The failed check is F = 128: the sequencer counts the ramp decisions one level late, so a residue above the
-first level reads F = 127 (code 2687 against 2688). It stays in the bench as a listed miss.
+The logic bench checks F = 0, 1, 127 and 128 under a ramp that parks after its last level and under one
+that holds it, every switch line against the plan in every 25 ns slot, and a break-before-make gap of at least 20 ns in
+every pair through conversions, resets and slow comparator decisions.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference and the threshold difference
-(above), DNL and missing codes with mismatch, the logic bench's F = 128 case, the integrator configuration's
-settling row (met, but its bench needs the undrawn bias and column), the stage-one threshold after a
-subtracting final decision, and CI's time. A conversion costs about 1100 CPU seconds against an aim of 400, and
-`.ci/run` on a clean clone of 2026-12-21 took 70.0 minutes and 527 CPU minutes on 8 cores against the 30
-minutes CI aims at, so it would not fit CI's 120 minutes on a 2-core machine. The codes have been compared with
-runs ten times tighter in reltol and in the step limit (doc/simulation.rst), but not yet in abstol, vntol and
-chgtol.
+These stand in `signoff/pending`, which CI prints: the delivered difference (above; two attempts recorded),
+the integrator configuration's settling row (met, but its bench needs the undrawn bias and column), and CI's
+time. A conversion now costs about 350 CPU seconds with 20 sharing 8 cores, against about 1100 before the
+interface was redesigned, and 68.3 % of the earlier design's MOS evaluations (doc/simulation.rst, Cost);
+`.ci/run` on a clean clone of 2026-12-21 took 70.0 minutes and 527 CPU minutes on 8 cores before the
+redesign, against the 30 minutes CI aims at. The codes have been compared with runs ten times tighter in
+reltol and in the step limit on the earlier interface, and in abstol, vntol and chgtol on the present one
+(doc/simulation.rst).
 
 ## Layout
 
@@ -141,7 +155,7 @@ the list of open items in `signoff/pending`, which CI prints. There are two conf
 | `make deps` | installs the Python packages of requirements.txt |
 | `make convert` | one half-scale conversion at tt on transistors, printing its progress and code |
 | `make channel CORNER=ss_cold` | the five conversions of the channel bench at one corner |
-| `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (several CPU hours each, not yet run to the end) |
+| `make exact` | the five tt conversions with every tolerance ten times tighter, outside CI (several CPU hours each, not yet run to the end); `SETTING=reltol`, `step` or `floating` tightens one group (floating: about 10 CPU minutes a conversion) |
 | `make crossed` | the block benches at five crossed corners, outside CI (about 15 CPU minutes) |
 | `make model CORNER=ff_hot` | the block simulations and the error and noise model at one corner, without mismatch |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus, around the real-valued channel model |
@@ -180,7 +194,9 @@ A conversion lasts 108 cycles of clk5 (21.6 us) from the edge that takes start: 
 (1), reset phase (32), transfer gap (4, where the row driver pulses the transfer gate), signal phase (32), final
 decision (3), ramp phase (32 cycles, 128 levels of clk20) and code sum (3). The shared ramp and the transfer
 pulse are timed from the edge that took start: the first ramp level is set on the clk20 falling edge 25 ns after
-the start of cycle 73's control edge.
+the start of cycle 73's control edge. Within each cycle the sequencer drives the ten switch lines on clk20's
+edges in 25 ns slots: p1 from 0 to 75 ns, p2 from 100 to 175 ns, and in stage one the comparator's strobe from
+25 to 50 ns, once vint has settled; the datasheet's Timing section has the rest.
 
 ## Layout of the repository
 
