@@ -49,6 +49,19 @@ Four causes kept the conversions off their targets before this was in place.
      - This is the column block's own recovery (its load's local bias sees about 100 kohm) and the channel's
        error, not the bench's, so the delivered input is taken at fd and the column is printed beside it.
 
+What remains is fd 0.25 to 0.38 mV higher in the conversion's reset phase than in the search deck, while
+the signal phase agrees within 0.07 mV, so the delivered difference is off by 0.25 to 0.48 mV against the
+0.05 mV of its row (``signoff sim`` channel at four corners, commit d1adf15). It does not come from the
+settings (``make exact SETTING=floating`` moved it by at most 0.013 mV, section Convergence) nor from early
+clock edges: the redesigned interface switches nothing between rst_n's edges at 110 ns and the start at
+1.41 us, after the pixel's release at 1 us. Nor is it Cs meeting the column: the tt half-scale search deck
+with an ideal 0.4 pF Cs switched between the column and vrefp on the conversion's plan (300 ohm switches,
+top plate at vcm) moved fd's reset-phase mean by +0.027 mV and its signal-phase mean by +0.10 mV against the
+same deck without it (2026-12-22, the search deck of ``python3 benches/channel.py --corner tt --only half``
+with the switches added by hand, not kept). The channel's other loads on the bias lines that the column
+shares (the OTA, the comparator and the references' switching) are absent from the search deck and are
+the next suspect.
+
 Convergence
 -----------
 
