@@ -28,14 +28,15 @@ EDGE = 1.0
 # moved by 1 to 3 mV with the conversion's time steps; with 100 ns edges it agrees within 0.03 mV.
 PIXEL_EDGE = 100.0
 CLOCK_DELAY = 10.0
-# The pixel is held in reset from the operating point on, so the column starts at its reset level, and is
-# released at 1 us. With the first interface, whose clocks switched from the start of the run, fd took a few
-# mV more in the conversion than in the search deck when released earlier. The sequencer-driven lines switch
-# only after rst_n (about 110 ns) and from the start at 1.41 us, so the conversion's edges now begin 0.3 us
-# after the release.
-RESET_RELEASE = 1000.0
-START_RISE, START_FALL = 1400.0, 1700.0
-TICK0 = 1460.0
+# The pixel is held in reset from the operating point on, so the column starts at its reset level. The
+# operating point has every switch line open, so the OTA sits at a rail until the sequencer closes ir after
+# rst_n (about 110 ns), and the bias lines that the column shares then take about 1.5 us to recover (vbnc
+# 1.25 mV high at 0.9 us, within 0.03 mV at 1.5 us). Released at 1 us, fd took its charge while the column
+# still moved with them, and sat 0.3 mV above the search deck through the reset phase. It is released at
+# 2 us, and the conversion starts 0.4 us later, as before.
+RESET_RELEASE = 2000.0
+START_RISE, START_FALL = 2400.0, 2700.0
+TICK0 = 2460.0
 CYCLES = 108
 
 # conversions: name, reset level at the column, share of full scale

@@ -160,9 +160,11 @@ Conversions got other inputs than the search found
    rshunt drained fd in the conversion but not in the search deck, the search aimed at single instants while
    fd droops through each phase, fd's charge after 1 ns row edges moved with the time steps, and the pixel was
    released while the bias lines still recovered from the first clock edges. The fixes and their runs are in
-   *Simulation of the channel bench*, section Delivered inputs. What remains is fd 0.06 to 0.22 mV higher in
-   the conversion's reset phase than in the search deck, so the delivered difference is off by up to 0.3 mV
-   against 0.05 mV.
+   *Simulation of the channel bench*, section Delivered inputs. With the redesigned interface fd sat 0.25 to
+   0.38 mV high in the reset phase, because the OTA leaves its rail only when the sequencer closes ir after
+   rst_n, and the bias lines that the column shares were still recovering from it at the pixel's release at
+   1 us. The pixel is now released at 2 us, and the delivered difference is off by 0.08 to 0.17 mV against
+   0.05 mV.
 
 Thresholds bench operating point and stalls
    The thresholds bench's operating point failed for some fd levels until it got rshunt = 1e12 ohm, which

@@ -49,18 +49,21 @@ Four causes kept the conversions off their targets before this was in place.
      - This is the column block's own recovery (its load's local bias sees about 100 kohm) and the channel's
        error, not the bench's, so the delivered input is taken at fd and the column is printed beside it.
 
-What remains is fd 0.25 to 0.38 mV higher in the conversion's reset phase than in the search deck, while
-the signal phase agrees within 0.07 mV, so the delivered difference is off by 0.25 to 0.48 mV against the
-0.05 mV of its row (``signoff sim`` channel at four corners, commit d1adf15). It does not come from the
-settings (``make exact SETTING=floating`` moved it by at most 0.013 mV, section Convergence) nor from early
-clock edges: the redesigned interface switches nothing between rst_n's edges at 110 ns and the start at
-1.41 us, after the pixel's release at 1 us. Nor is it Cs meeting the column: the tt half-scale search deck
-with an ideal 0.4 pF Cs switched between the column and vrefp on the conversion's plan (300 ohm switches,
-top plate at vcm) moved fd's reset-phase mean by +0.027 mV and its signal-phase mean by +0.10 mV against the
-same deck without it (2026-12-22, the search deck of ``python3 benches/channel.py --corner tt --only half``
-with the switches added by hand, not kept). The channel's other loads on the bias lines that the column
-shares (the OTA, the comparator and the references' switching) are absent from the search deck and are
-the next suspect.
+With the redesigned interface, fd sat 0.25 to 0.38 mV higher in the conversion's reset phase than in the
+search deck, while the signal phase agreed within 0.07 mV, so the delivered difference was off by 0.25 to
+0.48 mV (``signoff sim`` channel at four corners, commit d1adf15). It did not come from the settings (``make
+exact SETTING=floating`` moved it by at most 0.013 mV, section Convergence), nor from Cs meeting the column:
+the tt half-scale search deck with an ideal 0.4 pF Cs switched between the column and vrefp on the
+conversion's plan (300 ohm switches, top plate at vcm) moved fd's reset-phase mean by +0.027 mV (2026-12-22,
+the search deck of ``python3 benches/channel.py --corner tt --only half`` with the switches added by hand,
+not kept). The first 8.3 us of that conversion, with switch lines held open by hand, gave the cause: with
+only ir and rrefn switching, fd still sat 0.29 mV high, and with every line held open it agreed with the
+search deck within 0.03 mV. The operating point has every line open, so the OTA sits at a rail until the
+sequencer closes ir about 110 ns into the run, and the bias lines that the column shares then recover for
+about 1.5 us (vbnc 1.25 mV high at 0.9 us, within 0.03 mV at 1.5 us), through the pixel's release at 1 us.
+The pixel is now released at 2 us and the conversion starts at 2.4 us: the delivered difference is off by
+0.08 to 0.17 mV (section Convergence, last table), still above the row's 0.05 mV. The extra microsecond costs about 1 % of a
+conversion's MOS evaluations.
 
 Convergence
 -----------
@@ -138,9 +141,10 @@ Every code agrees within 1 LSB, and the delivered differences within 0.013 mV (t
 others within 0.001 mV), so CI's settings are converged in abstol, vntol and chgtol. The reltol and step
 groups above were run on the first interface and have not been repeated on the present one.
 
-The delivered inputs and codes of the present bench (commit d1adf15), from ``make channel CORNER=tt``
-(schematic) and ``signoff sim signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold``
-(integrator extracted), both on 2026-12-22, are:
+The delivered inputs and codes of the present bench (circuits of commit d1adf15, the pixel released at 2 us),
+from ``python3 benches/channel.py --corner tt --only half --only zero`` (schematic) and ``signoff sim
+signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold`` (integrator extracted), both on
+2026-12-22, are:
 
 .. list-table::
    :header-rows: 1
@@ -149,31 +153,32 @@ The delivered inputs and codes of the present bench (commit d1adf15), from ``mak
      - codes at zero, 1/4, 1/2, 3/4 scale; 1/2 with the reset at 1.6 V
      - largest delivered error of the difference
      - CPU seconds a conversion
-   * - tt, schematic
-     - 224, 1075, 1927, 2781; 1926
-     - 0.45 mV
-     - 266 to 280
+   * - tt, schematic (zero and half only)
+     - 223, -, 1926, -; -
+     - 0.13 mV
+     - 292 to 303
    * - tt, extracted
-     - 209, 1061, 1916, 2768; 1915
-     - 0.46 mV
-     - 342 to 351
+     - 208, 1060, 1915, 2767; 1914
+     - 0.13 mV
+     - 405 to 417
    * - ss_cold, extracted
-     - 204, 1055, 1909, 2761; 1909
-     - 0.36 mV
-     - 346 to 355
+     - 203, 1054, 1908, 2760; 1908
+     - 0.08 mV
+     - 412 to 426
    * - ff_hot, extracted
-     - 213, 1065, 1920, 2773; 1919
-     - 0.48 mV
-     - 344 to 348
+     - 212, 1064, 1920, 2772; 1919
+     - 0.17 mV
+     - 405 to 419
    * - sf_cold, extracted
-     - 211, 1063, 1918, 2770; 1917
-     - 0.25 mV
-     - 350 to 357
+     - 210, 1062, 1917, 2769; 1916
+     - 0.16 mV
+     - 418 to 427
 
-The schematic conversions ran five at a time beside other runs, the extracted ones twenty at a time on the
-8 cores. Against the delivered differences instead of the targets, the inner codes lie within 1.07 to 1.49
-LSB of the line and the common shift is 0.19 to 0.45 LSB at the four corners (extracted), against 1.0 to
-1.33 LSB and 0 to 1 LSB judged against the targets.
+The extracted conversions ran twenty at a time on 6 cores beside a clean-clone CI run held to the other 2.
+Against the delivered differences instead of the targets, the inner codes lie within 1.07 to 1.49 LSB of the
+line and the common shift is 0.12 to 0.54 LSB at the four corners (extracted), against 1.0 to 1.33 LSB and 0
+to 1 LSB judged against the targets. With the pixel released at 1 us (commit d1adf15 itself) the same runs
+read 209, 1061, 1916, 2768; 1915 at tt and a delivered error of 0.25 to 0.48 mV.
 
 Cost
 ----
@@ -266,8 +271,15 @@ the time points and rejected points.
      - 87,447 (19,177)
      - 56,744,028
      - 270
+   * - The same with the pixel released 1 us later (the present bench), 2026-12-22
+     - 187
+     - 306,222
+     - 88,672 (19,165)
+     - 57,263,514
+     - 303
 
-The present design costs 68.3 % of the first interface's MOS evaluations, against an aim of at most 70 %.
+The present design costs 68.3 % of the first interface's MOS evaluations with the same bench, and 68.9 % with
+the pixel released 1 us later, against an aim of at most 70 %.
 Most of it is the 64 devices fewer that every iteration evaluates; the iterations fell by 8 %. The trial
 cost 62.9 %, but the bottom switch's charge still reached Cs (design notes, Unbalanced switch gates), and
 the order that fixed it added 9 % to the iterations. In the first design, about 42 % of the time points lay

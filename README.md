@@ -53,32 +53,31 @@ device removed it stays at zero current and the bench fails.
 The whole channel converts on transistors. The `channel` bench converts five column levels at each corner,
 each a whole conversion with the sequencer's RTL in d_cosim, and runs the model at the same corner beside them.
 
-`signoff sim signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold` (commit d1adf15,
-integrator extracted):
+`signoff sim signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold` (circuits of commit
+d1adf15, the bench with the pixel released at 2 us, integrator extracted, 2026-12-22):
 
 | channel bench figure (limit) | tt | ss_cold | ff_hot | sf_cold |
 |---|---|---|---|---|
-| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 209, 1061, 1916, 2768 | 204, 1055, 1909, 2761 | 213, 1065, 1920, 2773 | 211, 1063, 1918, 2770 |
-| code at 1/2 scale, reset 1.6 V | 1915 | 1909 | 1919 | 1917 |
+| codes at zero, 1/4, 1/2, 3/4 scale, reset 1.4 V | 208, 1060, 1915, 2767 | 203, 1054, 1908, 2760 | 212, 1064, 1920, 2772 | 210, 1062, 1917, 2769 |
+| code at 1/2 scale, reset 1.6 V | 1914 | 1908 | 1919 | 1916 |
 | inner codes off the line through 0 and 3/4 scale (at most 6 LSB) | 1.000 | 1.333 | 1.333 | 1.000 |
-| the same against the delivered differences (printed) | 1.099 | 1.491 | 1.372 | 1.071 |
+| the same against the delivered differences (printed) | 1.102 | 1.488 | 1.408 | 1.070 |
 | common 0.2 V shift at half scale (at most 2 LSB) | 1 | 0 | 1 | 1 |
-| the same against the delivered differences (printed) | 0.450 | 0.186 | 0.213 | 0.404 |
-| half scale less zero scale (1666 to 1748 LSB at tt) | 1707 | 1705 | 1707 | 1707 |
+| the same against the delivered differences (printed) | 0.537 | 0.121 | 0.261 | 0.439 |
+| half scale less zero scale (1666 to 1748 LSB at tt) | 1707 | 1705 | 1708 | 1707 |
 | power over one conversion (at most 1.2 mW at tt) | 0.827 | 0.567 | 1.205 | 0.822 |
-| model against transistors after a two-point fit (at most 3 LSB) | 0.667 | 0.666 | 1.000 | 0.667 |
-| settled vint (project rows, 0.75 V to 1.85 V) | 0.806 to 1.790 | 0.803 to 1.792 | 0.809 to 1.794 | 0.807 to 1.791 |
-| delivered difference off target (project row, at most 0.05 mV) | **0.46, unmet** | **0.36, unmet** | **0.48, unmet** | **0.25, unmet** |
-| stage-one capture margin before the 50 ns edge | 20.9 ns | 20.2 ns | 20.9 ns | 20.6 ns |
+| model against transistors after a two-point fit (at most 3 LSB) | 0.000 | 0.334 | 1.000 | 0.667 |
+| settled vint (project rows, 0.75 V to 1.85 V) | 0.805 to 1.789 | 0.802 to 1.791 | 0.808 to 1.793 | 0.807 to 1.790 |
+| delivered difference off target (project row, at most 0.05 mV) | **0.126, unmet** | **0.079, unmet** | **0.173, unmet** | **0.159, unmet** |
+| stage-one capture margin before the 50 ns edge | 20.9 ns | 20.2 ns | 20.9 ns | 20.5 ns |
 | largest current from vrefp, into vrefn, a column (printed) | 0.90, 0.80 mA | 0.79, 0.69 mA | 0.94, 0.89 mA | 1.20, 1.04 mA |
-| MOS evaluations a conversion, millions (printed) | 71.1 to 72.9 | 72.3 to 74.2 | 71.6 to 73.2 | 73.4 to 75.2 |
-| CPU seconds a conversion, 20 sharing 8 cores | 342 to 351 | 346 to 355 | 344 to 348 | 350 to 357 |
+| MOS evaluations a conversion, millions (printed) | 71.8 to 73.6 | 73.0 to 74.8 | 72.1 to 73.8 | 74.3 to 75.7 |
+| CPU seconds a conversion, 20 sharing 6 cores beside a 2-core CI run | 405 to 417 | 412 to 426 | 405 to 419 | 418 to 427 |
 
 Each conversion checks what the pixel delivered. fd's mean at the instants where Cs is away from the column is
 compared with the level search's, and the bench fails when the reset level is off by more than 1 mV or the
-difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met (fd sits
-0.2 to 0.4 mV high in the reset phase), so every channel figure above carries up to 0.5 mV (1.6 LSB) of the
-bench's own error; the inner codes and the common shift are therefore also printed against the differences
+difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met (0.08 to
+0.17 mV), so every channel figure above carries up to 0.17 mV (0.6 LSB) of the bench's own error; the inner codes and the common shift are therefore also printed against the differences
 the conversions got. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
 power is not in the figure.
 
@@ -118,7 +117,7 @@ every pair through conversions, resets and slow comparator decisions.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference (above; three attempts recorded),
+These stand in `signoff/pending`, which CI prints: the delivered difference (above; four attempts recorded),
 the integrator configuration's settling row (met, but its bench needs the undrawn bias and column), and CI's
 time. A conversion now costs about 350 CPU seconds with 20 sharing 8 cores, against about 1100 before the
 interface was redesigned, and 68.3 % of the earlier design's MOS evaluations (doc/simulation.rst, Cost);
