@@ -30,8 +30,12 @@ A stage-one decision is 1 when vint as held in p1 less the parked ramp exceeds t
 counts the ramp levels 0 to 127 that lie more than the stage-two threshold below the residue. The residue
 window is set by the stage-one threshold and the ramp by the stage-two one, so their difference shifts the
 window against the ramp. Past 3.25 mV (the ramp's 2.1 mV margin and one 1.148 mV level), the codes 128 k + 1
-vanish. The sequencer counts one level late today (design notes, *Fine count one ramp level late*), so its F
-can differ from the model's by one, and the two-point fit of the agreement row takes that out as an offset.
+vanish. The sequencer counts levels 0 to 127 as the model does (design notes, *Fine count one ramp level
+late*). With the sequencer-driven interface, whose top plates open about 2 ns before their bottom plates,
+the transistors read 10 to 17 codes above the model at every scale and corner (``signoff sim`` channel,
+circuits of commit d1adf15), the same at zero and three-quarter scale, so the two-point fit of the agreement
+row takes it out as an offset (0 to 1 LSB left). The charge that a top-plate switch leaves as it opens
+ahead of its bottom plate is not modelled beyond the top-plate charge above.
 
 Parameters
 ----------
