@@ -38,18 +38,7 @@ def inner_error(codes):
     """Largest distance of the quarter and half-scale codes from the line through zero and three-quarter scale.
 
     codes: {0.0: code, 0.25: code, 0.5: code, 0.75: code}, keyed by the share of full scale."""
-    needed = (0.0, 0.25, 0.5, 0.75)
-    missing = [share for share in needed if share not in codes]
-    if missing:
-        raise ValueError(f"codes missing at {missing}")
-    low, high = codes[0.0], codes[0.75]
-    worst = 0.0
-    for share in (0.25, 0.5):
-        line = low + (high - low) * share / 0.75
-        distance = codes[share] - line
-        if abs(distance) > abs(worst):
-            worst = distance
-    return abs(worst), worst
+    return inner_error_delivered({share: (share, code) for share, code in codes.items()})
 
 
 def inner_error_delivered(points):
