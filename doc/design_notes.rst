@@ -171,6 +171,19 @@ Thresholds bench operating point and stalls
    moves vint by about 1 uV/us. An instant step of the ramp at a clk20 fall stopped two runs, so the ramp
    steps by PWL with 1 ns edges. With the late strobe, runs that stopped took a 4 ns step limit.
 
+ngspice control lines of the new decks
+   ``repeat $&trials`` stopped the thresholds deck (ngspice takes no vector as a repeat count), and
+   ``if $pair = refs`` in the levelshift deck compared the string as a vector name and failed. The decks
+   now repeat a fixed count with an ``if`` inside, index list variables as ``$pairs[$k]`` and join names
+   as ``g{$line}b``. The levelshift deck's first gap figures read 1 ns because its running minimum started
+   at 1 (a second, not a nanosecond); it starts at 1e9.
+
+Column read in the gap as if sampled by Cs
+   After the interface's phases became 75 ns, the channel bench still read the column "sampled by Cs" at
+   95 ns and 195 ns into a cycle, the first interface's phase ends, which now fall in the gaps where Cs is
+   away. It reads at 74 ns and 174 ns, 1 ns before the lines fall. Only a printed figure moved; the
+   delivered inputs are read where Cs is away, at 195 ns (reset phase) and 95 ns (signal phase).
+
 Model and logic
 ---------------
 
