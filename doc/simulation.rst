@@ -141,6 +141,12 @@ Every code agrees within 1 LSB, and the delivered differences within 0.013 mV (t
 others within 0.001 mV), so CI's settings are converged in abstol, vntol and chgtol. The reltol and step
 groups above were run on the first interface and have not been repeated on the present one.
 
+The levelshift bench runs with reltol = 1e-4 and a 0.05 ns print step. Its deck at tt (commit d1adf15) run
+again with reltol = 1e-5 and a 0.005 ns step limit on 2026-12-22 gave break-before-make gaps of 22.926 ns
+(bottom plates) and 25.221 ns (top plates) against 22.919 ns and 25.217 ns, and a longest delay of 2.691 ns
+against 2.694 ns, so its figures are converged well inside their 10 ns rows. The other corners were not
+repeated.
+
 The delivered inputs and codes of the present bench (circuits of commit d1adf15, the pixel released at 2 us),
 from ``python3 benches/channel.py --corner tt --only half --only zero`` (schematic) and ``signoff sim
 signoff/conversionchannel.toml channel --corner tt,ss_cold,ff_hot,sf_cold`` (integrator extracted), both on
