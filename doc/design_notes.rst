@@ -313,3 +313,17 @@ First DRC pass failed
 
 Summing node coupled 33 fF to vint
    Their bus tracks were adjacent. vss and vdda now run between them, which gives 17 fF.
+
+Delivered difference still off by about 0.13 mV
+   Not yet fixed. On 2026-12-22 the tt zero-scale conversion (schematic, commit fa75fd7 with both decks
+   writing their waveforms, run outside CI) was compared with its search deck instant by instant. fd's
+   departure from the search swings from +0.41 mV early in the reset phase to -0.53 mV late in the signal
+   phase, together with the column (+0.60 and -0.76 mV), whose load bias is moved by the Cs kicks and the
+   shared bias lines. fd's departure less 0.69 of the column's stays at -0.010 mV through the reset phase and
+   -0.008 to -0.009 mV through the signal phase (read at eight instants each), so the pixel's charge is on
+   target and the rest is the column's own move reaching the floating fd through the follower's gate. Taking
+   that share out, with the coupling measured by a pushed search run at each conversion's levels, is the next
+   attempt. The same runs showed that the conversion deck's fd drain comes from gmin, not rshunt: an idle
+   conversion deck drooped 0.60 mV/us with rshunt 1e12, 1e14 or none, and 0.0065 mV/us with rshunt 1e14 and
+   gmin 1e-15, while the search deck drooped 0.58 mV/us with rshunt 1e12 and not at all without it. The two
+   drains match, so the comparison holds, but the deck's comment that names rshunt as the cause is wrong.

@@ -117,14 +117,14 @@ every pair through conversions, resets and slow comparator decisions.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference (above; four attempts recorded),
-the integrator configuration's settling row (met, but its bench needs the undrawn bias and column), and CI's
-time. A conversion now costs about 350 CPU seconds with 20 sharing 8 cores, against about 1100 before the
-interface was redesigned, and 68.3 % of the earlier design's MOS evaluations (doc/simulation.rst, Cost);
-`.ci/run` on a clean clone of commit 7a4661a took 29.0 minutes and 209 CPU minutes on 8 cores (70.0 minutes
-and 527 CPU minutes before the redesign), within the 30 minutes CI aims at. Held to 2 cores, a clean clone of
-commit 1b3e19f took 112.1 minutes, 8 minutes inside CI's 120; the present bench, which releases the pixel 1 us
-later, has not been timed on 2 cores. The codes have been compared with runs ten times tighter in
+These stand in `signoff/pending`, which CI prints: the delivered difference (above; four attempts recorded)
+and the integrator configuration's settling row (met, but its bench needs the undrawn bias and column).
+A conversion now costs about 350 CPU seconds with 20 sharing 8 cores, against about 1100 before the
+interface was redesigned, and 68.3 % of the earlier design's MOS evaluations (doc/simulation.rst, Cost).
+`.ci/run` on a clean clone of commit 01b758f took 31.3 minutes and 227 CPU minutes on 8 cores (70.0 minutes
+and 527 CPU minutes before the redesign). Held to 2 cores (taskset), a clean clone of commit fa75fd7 took
+105.3 minutes and 209 CPU minutes, exit 0, 14.7 minutes inside CI's 120 (2026-12-22, empty HOME, CI=true).
+The codes have been compared with runs ten times tighter in
 reltol and in the step limit on the earlier interface, and in abstol, vntol and chgtol on the present one
 (doc/simulation.rst).
 
