@@ -63,7 +63,8 @@ DIFFERENCE_LIMIT = 0.5e-3
 # step limit 10 % shorter.
 ATTEMPTS = [("klu", 1.0), ("", 1.0), ("klu", 0.9)]
 FLOATING_NODE_TOLERANCES = "abstol=1e-14 vntol=1e-7"
-# rshunt drains fd at about V/R through the whole run, so the search deck carries the same value.
+# In the conversion deck fd droops about 0.6 mV/us from gmin (1e-12 S), with or without rshunt. The search
+# deck has no such drain, so rshunt there gives it the same droop.
 RSHUNT = "rshunt=1e12"
 ROUNDS = 3
 

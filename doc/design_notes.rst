@@ -157,7 +157,7 @@ Timestep too small in mid-conversion
    with a step limit 10 % shorter.
 
 Conversions got other inputs than the search found
-   rshunt drained fd in the conversion but not in the search deck, the search aimed at single instants while
+   fd drained in the conversion (through gmin, as was found later) but not in the search deck, the search aimed at single instants while
    fd droops through each phase, fd's charge after 1 ns row edges moved with the time steps, and the pixel was
    released while the bias lines still recovered from the first clock edges. The fixes and their runs are in
    *Simulation of the channel bench*, section Delivered inputs. With the redesigned interface fd sat 0.25 to
@@ -315,15 +315,13 @@ Summing node coupled 33 fF to vint
    Their bus tracks were adjacent. vss and vdda now run between them, which gives 17 fF.
 
 Delivered difference still off by about 0.13 mV
-   Not yet fixed. On 2026-12-22 the tt zero-scale conversion (schematic, commit fa75fd7 with both decks
-   writing their waveforms, run outside CI) was compared with its search deck instant by instant. fd's
-   departure from the search swings from +0.41 mV early in the reset phase to -0.53 mV late in the signal
-   phase, together with the column (+0.60 and -0.76 mV), whose load bias is moved by the Cs kicks and the
-   shared bias lines. fd's departure less 0.69 of the column's stays at -0.010 mV through the reset phase and
-   -0.008 to -0.009 mV through the signal phase (read at eight instants each), so the pixel's charge is on
-   target and the rest is the column's own move reaching the floating fd through the follower's gate. Taking
-   that share out, with the coupling measured by a pushed search run at each conversion's levels, is the next
-   attempt. The same runs showed that the conversion deck's fd drain comes from gmin, not rshunt: an idle
-   conversion deck drooped 0.60 mV/us with rshunt 1e12, 1e14 or none, and 0.0065 mV/us with rshunt 1e14 and
-   gmin 1e-15, while the search deck drooped 0.58 mV/us with rshunt 1e12 and not at all without it. The two
-   drains match, so the comparison holds, but the deck's comment that names rshunt as the cause is wrong.
+   Not yet fixed. On 2026-12-22 the tt zero-scale conversion (schematic, the circuits and bench of commit
+   fa75fd7 with both decks also writing their waveforms, run outside CI) was compared with its search deck at
+   the 32 instants of each phase where Cs is away. The delivered difference was off by 0.1304 mV. fd's
+   departure from the search ran from -0.006 to +0.424 mV in the reset phase and from -0.535 to -0.002 mV in
+   the signal phase, with the column's (+0.007 to +0.630 mV and -0.762 to +0.009 mV), whose load bias is moved
+   by the Cs kicks and the shared bias lines. fd's departure less 0.69 of the column's (the coupling that a
+   1 uA push gave in an earlier trial) stays within -0.0110 to -0.0100 mV in the reset phase and -0.0090 to
+   -0.0080 mV in the signal phase, 0.0023 mV apart in the means. So the pixel's charge is on target, and the
+   rest is the column's own move reaching the floating fd through the follower's gate. The next attempt is to
+   take that share out, with the coupling measured at each conversion's levels by a pushed search run.

@@ -108,11 +108,11 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - The row select is an sg13_hv PMOS with active-low rsb.
      - ``column`` bench: ``follower_gain`` at a 1.6 V column at every corner.
    * - R5. The conversions did not get the inputs that the level search found: half scale got 504.4 mV
-       instead of 500 mV at tt. The conversion's rshunt drained fd, the search aimed at single instants
+       instead of 500 mV at tt. fd drained in the conversion (through gmin, not rshunt as first thought), the search aimed at single instants
        while fd droops through each phase, fd's charge after fast row edges depended on the time steps,
        and the pixel was released while the bias lines were still recovering from the first clock edges.
      - high
-     - The search deck carries the conversion's rshunt and aims at the phase means at the instants where Cs
+     - The search deck carries rshunt = 1e12, which drains fd at the conversion's rate, and aims at the phase means at the instants where Cs
        is away from the column. Row lines have 100 ns edges, and the pixel is held in reset from the
        operating point and released after 1 us. Every conversion measures what fd delivered against the
        search, prints it beside the column with Cs away and the column sampled by Cs, and fails beyond

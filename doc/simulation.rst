@@ -27,8 +27,12 @@ Four causes kept the conversions off their targets before this was in place.
 
    * - Cause
      - Fix and evidence
-   * - ``rshunt = 1e12`` drains fd at about V/R through the whole conversion, and the search deck had none.
-     - Both decks carry the same rshunt. Half scale at tt read 504.42 mV against 500 mV with the column
+   * - fd droops about 0.6 mV/us through the whole conversion, and the search deck had no such drain.
+     - The search deck carries ``rshunt = 1e12``, which gives it the same droop. The conversion's drain was
+       first put down to its own rshunt, but it comes from gmin: an idle conversion deck drooped 0.60 mV/us
+       with rshunt 1e12, 1e14 or none, and 0.0065 mV/us with rshunt 1e14 and gmin 1e-15 (tt, schematic,
+       2026-12-22, 5 us runs outside CI). The search deck drooped 0.58 mV/us with rshunt 1e12 and not at all
+       without it. Half scale at tt read 504.42 mV against 500 mV with the column
        drooping by 3.7 mV in the reset phase and 2.7 mV in the signal phase (``make convert`` at the
        previous bench).
    * - The search aimed at one instant of each phase while fd droops through it.

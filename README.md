@@ -78,7 +78,10 @@ Each conversion checks what the pixel delivered. fd's mean at the instants where
 compared with the level search's, and the bench fails when the reset level is off by more than 1 mV or the
 difference by more than 0.5 mV. The project row holds the difference to 0.05 mV, which is not met (0.08 to
 0.17 mV), so every channel figure above carries up to 0.17 mV (0.6 LSB) of the bench's own error; the inner codes and the common shift are therefore also printed against the differences
-the conversions got. The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
+the conversions got. Most of that error is the column's own move reaching the floating fd through the
+follower's gate, which the bench does not yet take out: at tt zero scale (schematic, run outside CI on
+2026-12-22) fd's departure less 0.69 of the column's left 0.0023 mV of the 0.1304 mV (design notes, Delivered difference still off by about 0.13 mV).
+The power is that of the channel's vdda and vddd; the sequencer runs as RTL, so its own
 power is not in the figure.
 
 The `model` bench simulates the blocks at each corner and mismatch sample (the thresholds transient of the
@@ -117,7 +120,7 @@ every pair through conversions, resets and slow comparator decisions.
 
 ### What is missed
 
-These stand in `signoff/pending`, which CI prints: the delivered difference (above; four attempts recorded)
+These stand in `signoff/pending`, which CI prints: the delivered difference (above; five attempts recorded, the fifth found the cause)
 and the integrator configuration's settling row (met, but its bench needs the undrawn bias and column).
 A conversion now costs about 350 CPU seconds with 20 sharing 8 cores, against about 1100 before the
 interface was redesigned, and 68.3 % of the earlier design's MOS evaluations (doc/simulation.rst, Cost).
