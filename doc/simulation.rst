@@ -145,6 +145,13 @@ Every code agrees within 1 LSB, and the delivered differences within 0.013 mV (t
 others within 0.001 mV), so CI's settings are converged in abstol, vntol and chgtol. The reltol and step
 groups above were run on the first interface and have not been repeated on the present one.
 
+fd's drain is a setting of its own. In the conversion deck it comes from gmin (1e-12 S) and in the search deck
+from rshunt = 1e12 (section Delivered inputs), and the two give the same droop, about 0.6 mV/us. A pair of
+runs with both drains ten times smaller (gmin 1e-13 in the conversion, rshunt 1e13 in both) has not been
+made, so the delivered inputs are not yet shown converged in that drain. A conversion with rshunt 1e14 in
+both decks but gmin left at 1e-12, run on 2026-12-22, left the drains unequal and read a reset level 2.37 mV
+low, which shows how much the match matters.
+
 The levelshift bench runs with reltol = 1e-4 and a 0.05 ns print step. Its deck at tt (commit d1adf15) run
 again with reltol = 1e-5 and a 0.005 ns step limit on 2026-12-22 gave break-before-make gaps of 22.926 ns
 (bottom plates) and 25.221 ns (top plates) against 22.919 ns and 25.217 ns, and a longest delay of 2.691 ns
