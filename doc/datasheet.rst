@@ -123,12 +123,15 @@ Extracted blocks
      - 62.4, 61.1
      - 64.5, 63.5
      - ``ota``
-   * - integrator settling, 0.5 V to 0.1 % (at most 80 ns)
+   * - integrator settling, vint 0.5 V from a 0.39 V step of vcm in p2, to 0.1 % (at most 80 ns)
      - 43.9
      - 52.6
      - 37.5
      - 44.0
      - ``settle``
+
+A 0.5 V step driven through Cs and Cr instead, whose bottom plates must then swing 2 V, settles more slowly
+and misses 80 ns at ss_cold. A cycle in operation moves vint far less.
 
 The OTA's least DC gain over 0.7 to 1.9 V is 78.97, 80.11, 72.69 and 79.44 dB (at least 70 dB; CI run of
 53acbb7; the load capacitance does not move it). The drawn integrator passes DRC in the kit's deck and LVS
@@ -354,7 +357,10 @@ tt,ss_cold,ff_hot,sf_cold`` of d1adf15, integrator extracted:
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The stretch row of
 90 uV is missed (94 to 101 uV); the plot below gives the budget by source at every corner. The follower's
 flicker noise through CDS, pixel noise outside the row, adds about 37 uV at tt. The largest DNL magnitude
-is that of wide codes; no code is narrower than 0.97 LSB, and monotonicity holds in every sample.
+is that of wide codes. The model counts Cs and Cr as their MIM units alone and leaves out the extracted
+wiring across them, so its reference step (149.2 mV at vint) is short of the extracted integrator's, and the
+extracted channel's widest code is wider than the model's figure. No code is narrower than 0.97 LSB, and
+monotonicity holds in every sample.
 
 .. image:: noise.png
    :alt: noise by source at 85 C at every corner

@@ -232,7 +232,8 @@ Codes 128 k + 1 narrow or missing in the model with mismatch
    stage-two one, so the window's bottom rises past ramp level 126 once the window is shifted by more than the
    ramp's bottom margin and one level. Two effects add up. The stage-one threshold sits 1.2 to 3.8 mV above
    the stage-two one (R10, open). The extracted wiring between the summing node and vint (17 fF) adds to Ci,
-   so a reference charge moves vint by 149.2 mV instead of 150 mV and takes 0.8 mV off the bottom margin.
+   so the model's reference charge moves vint by 149.2 mV instead of 150 mV and takes 0.8 mV off the bottom
+   margin.
    The OTA's offset adds an eighth of itself in the final p2. With the sequencer's stage-one strobe 25 ns
    into p1 the thresholds lie within 0.3 mV of each other, and the 0.8 mV is left to the ramp's margin: the
    least DNL is -0.03 LSB with no missing code in any of the 8 samples at any corner (``signoff sim`` model,

@@ -36,7 +36,7 @@ Figures of blocks that the redesign did not touch still come from the CI run of 
 | OTA DC gain, least over 0.7 to 1.9 V, extracted (at least 70 dB) | 78.97 | 80.11 | 72.69 | 79.44 | `ota` bench |
 | OTA phase margin in p2, extracted (at least 55 deg), `signoff sim` of commit 68797a1 | 75.6 | 77.4 | 73.7 | 75.2 | `ota` bench |
 | OTA phase margin in p1 and during reset, extracted (project rows, at least 60 deg), `signoff sim` of commit 68797a1 (1.1 pF OTA load) | 64.5, 63.3 | 66.3, 65.2 | 62.4, 61.1 | 64.5, 63.5 | `ota` bench |
-| integrator settling, 0.5 V step to 0.1 %, extracted (at most 80 ns), `signoff sim` of commit 68797a1 (1.1 pF OTA load) | 43.9 | 52.6 | 37.5 | 44.0 | `settle` bench |
+| integrator settling, vint 0.5 V from a 0.39 V step of vcm in p2, to 0.1 % (at most 80 ns), extracted, `signoff sim` of commit 68797a1 (1.1 pF OTA load) | 43.9 | 52.6 | 37.5 | 44.0 | `settle` bench |
 | overshoot of that step, extracted (printed), CI run of 53acbb7 with the 0.64 pF OTA load | 2.60 % | 1.20 % | 4.57 % | 2.79 % | `settle` bench |
 | column step through Cs in p2, to 0.1 % (printed), CI run of 53acbb7 with the 0.64 pF OTA load | 37.2 | 45.1 | 30.9 | 36.8 | `settle` bench |
 | bias start-up after the supply reaches 3.0 V (at most 10 us) | 0 | 0 | 0 | 0 | `startup` bench |
@@ -101,8 +101,9 @@ extracted) took 67 to 79 CPU seconds a sample:
 | stage-one less stage-two threshold over 8 samples (project row, within 2.1 mV) | -0.07 to -0.04 | -0.02 to 0.19 | -0.22 to 0.04 | -0.29 to -0.26 |
 | least zero-difference code, least distance of the 1.0 V code from 4095 | 140, 438 | 140, 438 | 140, 439 | 141, 437 |
 
-The stretch rows are missed: the noise is 94 to 101 uV against 90, and the largest DNL magnitude is 1.8 to
-2.0 LSB against 0.5 (wide codes; no code is narrower than 0.97 LSB).
+The stretch rows are missed: the noise is 94 to 101 uV against 90, and the model's largest DNL magnitude is
+1.8 to 2.0 LSB against 0.5, and the extracted channel's widest code is wider (wide codes; no code is narrower
+than 0.97 LSB).
 
 `python3 benches/logic.py` and `python3 benches/flow.py` on the RTL of commit d1adf15, 2026-12-22:
 
