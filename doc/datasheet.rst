@@ -131,7 +131,8 @@ Extracted blocks
      - ``settle``
 
 A 0.5 V step driven through Cs and Cr instead, whose bottom plates must then swing 2 V, settles more slowly
-and misses 80 ns at ss_cold. A cycle in operation moves vint far less.
+and misses 80 ns at ss_cold (extracted integrator with its real bias, the comparator and 20 fF on vint, in runs
+outside the project's benches). A cycle in operation moves vint far less.
 
 The OTA's least DC gain over 0.7 to 1.9 V is 78.97, 80.11, 72.69 and 79.44 dB (at least 70 dB; CI run of
 53acbb7; the load capacitance does not move it). The drawn integrator passes DRC in the kit's deck and LVS
@@ -359,8 +360,8 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 flicker noise through CDS, pixel noise outside the row, adds about 37 uV at tt. The largest DNL magnitude
 is that of wide codes. The model counts Cs and Cr as their MIM units alone and leaves out the extracted
 wiring across them, so its reference step (149.2 mV at vint) is short of the extracted integrator's, and the
-extracted channel's widest code is wider than the model's figure. No code is narrower than 0.97 LSB, and
-monotonicity holds in every sample.
+extracted channel's widest code is wider than the model's figure (runs on the extracted integrator outside
+the project's benches). No code is narrower than 0.97 LSB, and monotonicity holds in every sample.
 
 .. image:: noise.png
    :alt: noise by source at 85 C at every corner

@@ -102,8 +102,8 @@ extracted) took 67 to 79 CPU seconds a sample:
 | least zero-difference code, least distance of the 1.0 V code from 4095 | 140, 438 | 140, 438 | 140, 439 | 141, 437 |
 
 The stretch rows are missed: the noise is 94 to 101 uV against 90, and the model's largest DNL magnitude is
-1.8 to 2.0 LSB against 0.5, and the extracted channel's widest code is wider (wide codes; no code is narrower
-than 0.97 LSB).
+1.8 to 2.0 LSB against 0.5 (wide codes; no code is narrower than 0.97 LSB), and the extracted channel's widest
+code is wider (runs on the extracted integrator outside the project's benches).
 
 `python3 benches/logic.py` and `python3 benches/flow.py` on the RTL of commit d1adf15, 2026-12-22:
 
